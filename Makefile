@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 SIGNOFF ?= signoff
 CONFIG  := signoff/elkhorn.toml
+CORE    := signoff/elkhorn_core.toml
 
 .PHONY: all build test signoff check main budget codes clean
 
@@ -22,6 +23,7 @@ test:
 	python3 -m pytest -q tests
 
 signoff: build
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
