@@ -16,8 +16,8 @@ LSB_FINGERS = 2            # 12.6 um at the LSB, Ron about 60 ohm against 0.5 pF
 
 # resistors, res_high_po at 0.35 um
 RES_W = 0.35
-BIAS_L = 500.0             # about 500 kohm per off node
-DIVIDER_L = 50.0           # about 50 kohm per leg, 18 uA at 1.8 V
+BIAS_L = 10.0              # about 10 kohm per off plate: recovery near 1 us, 65 uS of tank loss with the divider
+DIVIDER_L = 10.0           # about 10 kohm per leg, 90 uA at 1.8 V: a stiff mid-rail for the off plates
 
 # drivers (n width, p width) in um; the last stage follows the switch gate load
 FIRST_STAGE = (0.5, 1.0)
@@ -68,7 +68,7 @@ def netlist():
     ]
 
     lines += title("mid-rail divider")
-    lines.append(resistor("XRupper", "VDD", "midrail", DIVIDER_L, "50 kohm, low against the bias legs of on bits"))
+    lines.append(resistor("XRupper", "VDD", "midrail", DIVIDER_L, "10 kohm: the Thevenin 5 kohm sets the off-plate recovery with Rbias"))
     lines.append(resistor("XRlower", "midrail", "VSS", DIVIDER_L, "equal legs for VDD/2"))
 
     for bit in reversed(range(BITS)):
@@ -85,7 +85,7 @@ def netlist():
         lines.append(mos(f"XMsw{bit}", bottom, gate, "VSS", "VSS", "sky130_fd_pr__nfet_01v8", width, fingers,
                          f"{fingers} x {FINGER_W:g} um, Ron*C 30 ps at tt"))
         lines.append(resistor(f"XRbias{bit}", bottom, "midrail", BIAS_L,
-                              "500 kohm, off plate at VDD/2 with little tank loss"))
+                              "10 kohm: off plate back to VDD/2 in about 1 us, 65 uS of tank loss"))
 
         first_n, first_p = FIRST_STAGE
         last_n, last_p = LAST_STAGE[bit]
