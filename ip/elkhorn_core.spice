@@ -7,6 +7,7 @@
 Xtail  VDD VSS tail VB_RF VB_LO NB                   elkhorn_tail
 Xgm    dp dn RFGP RFGN tail VSS                      elkhorn_gm
 Xquad  OUTP OUTN LOGP LOGN dp dn VSS                 elkhorn_quad
+Xbleed VDD VSS dp dn NB                              elkhorn_bleed
 Xcbp   VDD VSS cbp C5 C4 C3 C2 C1 C0                 elkhorn_cbank
 Xcbn   VDD VSS cbn C5 C4 C3 C2 C1 C0                 elkhorn_cbank
 Xrbp   VDD VSS OUTP R4 R3 R2 R1 R0                   elkhorn_rbank

@@ -24,11 +24,14 @@ from elkhorn import raw  # noqa: E402
 from elkhorn.measure import MeasureError, resonance  # noqa: E402
 
 SETTINGS = {"a": 200e6, "b": 150e6}
-BANDWIDTH = 50e6
+# The switching quad widens the conversion bandwidth about 5% over the held
+# figure at tt, and the crossings spread it from -12% to +22% about tt. A held
+# 44 MHz gives about 46 MHz of conversion bandwidth, centred in that spread.
+BANDWIDTH = 44e6
 CENTRE_TOLERANCE = 0.03
 BANDWIDTH_TOLERANCE = 0.10
 MAX_RUNS = 24
-CELLS = ["elkhorn_tail", "elkhorn_gm", "elkhorn_quad", "elkhorn_cbank", "elkhorn_rbank",
+CELLS = ["elkhorn_tail", "elkhorn_gm", "elkhorn_bleed", "elkhorn_quad", "elkhorn_cbank", "elkhorn_rbank",
          "elkhorn_rfin", "elkhorn_loin", "elkhorn_ifbuf", "elkhorn_ind"]
 
 

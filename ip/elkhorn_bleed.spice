@@ -1,0 +1,15 @@
+* ----------------------------------------------------------------------------
+* elkhorn_bleed.spice    pmos bleed into the quad sources
+* ----------------------------------------------------------------------------
+
+.subckt elkhorn_bleed VDD VSS DP DN NB
+* reference branch: half a tail unit, 0.3 mA at tt
+XMNR  PBL  NB   VSS  VSS  sky130_fd_pr__nfet_01v8  W=40  L=1    nf=8   ad=11.6 as=11.6 pd=84.64  ps=84.64
+* diode at a high overdrive, so the bleed's gm and noise stay low
+XMPD  PBL  PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=25  L=0.5  nf=5   ad=7.25 as=7.25 pd=52.9   ps=52.9
+
+* bleeds: fourteen times the diode, 70% of each side's current, so the quad
+* carries 30% and loads the tank less while it switches
+XMB1  DP   PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=350 L=0.5  nf=70  ad=101.5 as=101.5 pd=740.6   ps=740.6
+XMB2  DN   PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=350 L=0.5  nf=70  ad=101.5 as=101.5 pd=740.6   ps=740.6
+.ends elkhorn_bleed
