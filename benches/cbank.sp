@@ -27,6 +27,8 @@ Xbank VDD 0 OUT C5 C4 C3 C2 C1 C0 elkhorn_cbank
 let omega = 2*pi*200e6
 let inductor = 1e-3
 let high = vdd_cs
+let rest = vector(6)
+let recovery = 0
 
 * ----------------------------------------------------------------------------
 * admittance at 200 MHz
@@ -113,6 +115,37 @@ while bit < 6
 end
 echo "off_node_min_v = $&lowest"
 echo "off_node_max_v = $&highest"
+destroy
+
+* ----------------------------------------------------------------------------
+* off recovery, every bit from on to off at 20 ns
+* ----------------------------------------------------------------------------
+* An off plate rests at the mid-rail, and each bit turning off starts from
+* 0 V. The figure is the last time any plate is more than 50 mV from rest.
+op
+let bit = 0
+while bit < 6
+  let rest[bit] = v(xbank.bottom$&bit)
+  let bit = bit + 1
+end
+destroy
+alter @vc5[pwl] = [ 0 $&high 20n $&high 20.2n 0 ]
+alter @vc4[pwl] = [ 0 $&high 20n $&high 20.2n 0 ]
+alter @vc3[pwl] = [ 0 $&high 20n $&high 20.2n 0 ]
+alter @vc2[pwl] = [ 0 $&high 20n $&high 20.2n 0 ]
+alter @vc1[pwl] = [ 0 $&high 20n $&high 20.2n 0 ]
+alter @vc0[pwl] = [ 0 $&high 20n $&high 20.2n 0 ]
+alter @vdrive[sin] = [ $&high 0 200meg ]
+tran 1n 4u
+let bit = 0
+while bit < 6
+  let away = abs(v(xbank.bottom$&bit) - rest[bit]) gt 0.05
+  let last = vecmax(time*away)
+  let recovery = max(recovery, last - 20.2e-9)
+  let bit = bit + 1
+end
+let off_recovery_us = recovery*1e6
+echo "off_recovery_us = $&off_recovery_us"
 .endc
 
 .end

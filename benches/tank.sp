@@ -5,7 +5,7 @@ tank: differential tank resistance, quad held switched and balanced
 .include $ROOT/benches/mixer.inc
 .include $ROOT/benches/codes.inc
 Vdd    vdd   0  {vdd}
-Vsel   sel   0  0
+Vsel   sel   0  dc 0 pwl(0 0 1 0)
 
 * LO pins terminated, quad gates forced: hold = 1 V switches one device of
 * each pair fully on, hold = 0 V puts all four at balance as at an LO crossing
@@ -21,7 +21,7 @@ Rrfn   rfn   0  50
 Itest  xdut.outn  xdut.outp  dc 0 ac 1
 
 .control
-save xdut.outp xdut.outn
+save xdut.outp xdut.outn vdd
 let r_ohm = vector(4)
 let step = 0
 while step < 4
@@ -52,5 +52,19 @@ echo "r_held_b_ohm = $&r_held_b_ohm"
 echo "r_bal_b_ohm = $&r_bal_b_ohm"
 echo "bal_ratio_a = $&bal_ratio_a"
 echo "bal_ratio_b = $&bal_ratio_b"
+
+* ----------------------------------------------------------------------------
+* tank common mode at a change from A to B
+* ----------------------------------------------------------------------------
+alter vsel dc = 0
+alter vhold dc = 1
+alter @vsel[pwl] = [ 0 0 20n 0 21n 1 ]
+tran 0.1n 300n
+let common = (v(xdut.outp) + v(xdut.outn))/2 - v(vdd)
+let settled = common[length(common) - 1]
+let cm_dip_v = vecmin(common) - settled
+let cm_rise_v = vecmax(common) - settled
+echo "cm_dip_v = $&cm_dip_v"
+echo "cm_rise_v = $&cm_rise_v"
 .endc
 .end
