@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/elkhorn.toml
 CORE    := signoff/elkhorn_core.toml
 
-.PHONY: all build test signoff check main budget codes clean
+.PHONY: all build test signoff check main budget codes crossings clean
 
 all: build
 
@@ -40,6 +40,10 @@ budget:
 
 codes:
 	python3 scripts/search_codes.py --write
+
+# every corner and crossing, outside CI
+crossings: build
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf build

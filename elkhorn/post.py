@@ -178,6 +178,10 @@ def main_bench(folder, codes_file=Path(__file__).resolve().parent.parent / "ip" 
         margins.append(gain_db - CG_LIMITS_DB[setting])
     _print("margin_db", worst(margins, "min"))
 
+    supply = np.real(plot["v(vdd)"])
+    pins = [f"v({bank}{bit})" for bank, bits in (("c", 6), ("r", 5)) for bit in range(bits)]
+    _print("pin_over_supply_v", max(float(np.max(np.real(plot[pin]) - supply)) for pin in pins))
+
 
 BENCHES = {"main": main_bench, "ac": ac, "conv": conv, "p1db": p1db, "iso": iso}
 
