@@ -57,3 +57,43 @@ code is 30 (011110), which reads the same reversed, so the fault leaves setting 
 unchanged and moves setting B only from code 55 to 59, 3.5% in centre. The fault entry
 stays in and is listed as a miss in signoff/pending. The design was not changed to make
 it catch.
+
+6. Conversion bandwidth wider than the held bandwidth
+-----------------------------------------------------
+
+With the LO switching, the conv bench read 55.6 MHz in setting A at tt against 50.3 MHz held,
+and 75.5 MHz at ff, 1.62 V, 85 C with low R and C, outside the 62.5 MHz limit. At each LO
+crossing both devices of a quad pair conduct, and their output conductance loads the tank:
+setting A's differential tank resistance fell from 397 ohm held to 221 ohm balanced at tt.
+The quad's current follows the constant-gm tail, which spans 7.3 mA to 17.8 mA. The fix is a
+PMOS bleed (elkhorn_bleed) mirrored from the reference that carries 70% of each side's
+current past the quad, and a quad channel of 0.18 um instead of 0.15 um. The tank bench now
+reads 454 ohm held and 384 ohm balanced at tt, and conv reads 45.0 MHz against 43.9 MHz held
+(signoff sim conv and ac at tt, schematic). The code search aims at 44 MHz held, because the
+crossings spread the conversion bandwidth from -15% to +16% about tt; make crossings reads
+38.4 MHz to 52.4 MHz over every corner and crossing.
+
+7. A setting change settled in 25 us to 32 us
+---------------------------------------------
+
+A C-bank plate that turns off returned to the mid-rail through 500 kohm and an unbypassed
+25 kohm divider. The bias resistors and divider legs are now 10 kohm each, which costs
+about 65 uS of tank loss per off bit (carried in the error budget). The cbank bench reads
+an off recovery of 0.75 us to 1.19 us over the five corners (signoff sim cbank, schematic).
+
+8. Code pins above the supply during the ramp
+---------------------------------------------
+
+The co-simulated logic drove its outputs to 1.8 V from its first clock edge while VDD was
+still ramping. The pins now leave the logic through sky130_fd_sc_hd__buf_2 cells powered
+from VDD, and main reads the highest pin 10 uV over the supply during the ramp and reset.
+After the ramp, a falling buffer output bumps about 86 mV over VDD for a moment (feed-forward
+through the output stage), which the figure does not judge.
+
+9. Balanced tank resistance at ss with low R and C
+--------------------------------------------------
+
+At the four crossings of ss devices with low R and C, setting A's balanced-quad tank
+resistance is 0.75 to 0.78 of the held figure, against the project row's 0.8 (make
+crossings, schematic). The conversion bandwidth at those crossings is 48.5 MHz to 52.4 MHz,
+inside its limits, so the case is listed in signoff/pending rather than mended.
