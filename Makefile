@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/elkhorn.toml
 CORE    := signoff/elkhorn_core.toml
 
-.PHONY: all build test signoff check main budget codes crossings clean
+.PHONY: all build layout test signoff check main budget codes crossings clean
 
 all: build
 
@@ -14,7 +14,23 @@ include mk/ctrl.mk
 # ----------------------------------------------------------------------------
 # build from source
 # ----------------------------------------------------------------------------
-build: rtl
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT   := $(wildcard layout/*.tcl)
+
+build: rtl layout
+
+# the drawn core, and its extraction with parallel fingers merged
+layout: build/layout/elkhorn_core_merged.spice
+
+build/layout/elkhorn_core.gds: $(LAYOUT)
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/elkhorn_core.tcl > build/magic_core.log 2>&1 || { cat build/magic_core.log; exit 1; }
+	test -s $@
+
+build/layout/elkhorn_core_merged.spice: build/layout/elkhorn_core.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract $(CORE) elkhorn_core
+	python3 scripts/merge_fingers.py build/extracted/elkhorn_core.spice $@
 
 # ----------------------------------------------------------------------------
 # tests and sign-off
@@ -38,7 +54,7 @@ main: build
 budget:
 	python3 scripts/error_budget.py > doc/error_budget.rst
 
-codes:
+codes: layout
 	python3 scripts/search_codes.py --write
 
 # every corner and crossing, outside CI

@@ -7,7 +7,7 @@ quad held switched: C first for the centre, then R for the bandwidth.
 
 Under signoff the models and cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST; run alone (make codes) it loads the kit's typical models and
-the schematics under ip/. With --write it writes ip/codes.spice and
+the schematics under ip/ with the extracted core. With --write it writes ip/codes.spice and
 rtl/elkhorn_codes.svh. It exits non-zero when no code meets its targets."""
 
 import os
@@ -31,8 +31,9 @@ BANDWIDTH = 44e6
 CENTRE_TOLERANCE = 0.03
 BANDWIDTH_TOLERANCE = 0.10
 MAX_RUNS = 24
-CELLS = ["elkhorn_tail", "elkhorn_gm", "elkhorn_bleed", "elkhorn_quad", "elkhorn_cbank", "elkhorn_rbank",
-         "elkhorn_rfin", "elkhorn_loin", "elkhorn_ifbuf", "elkhorn_ind"]
+CELLS = ["elkhorn_rfin", "elkhorn_loin", "elkhorn_ifbuf", "elkhorn_ind"]
+# the drawn core, extracted and with its fingers merged (make layout)
+CORE = ROOT / "build" / "layout" / "elkhorn_core_merged.spice"
 
 
 class SearchError(RuntimeError):
@@ -51,7 +52,9 @@ class Runner:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-            cells = "".join(f'.include "{ROOT}/ip/{cell}.spice"\n' for cell in CELLS)
+            if not CORE.exists():
+                raise SearchError(f"{CORE} is missing: run make layout first")
+            cells = "".join(f'.include "{ROOT}/ip/{cell}.spice"\n' for cell in CELLS) + f'.include "{CORE}"\n'
             self.header = f".lib {kit} tt\n.temp 27\n.param vdd=1.8\n{cells}"
             self.vdd = 1.8
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
