@@ -27,10 +27,13 @@ build/layout/elkhorn_core.gds: $(LAYOUT)
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/elkhorn_core.tcl > build/magic_core.log 2>&1 || { cat build/magic_core.log; exit 1; }
 	test -s $@
+	echo "load elkhorn_cbank; gds write elkhorn_cbank.gds; quit -noprompt" | \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC)) > build/magic_cbank.log 2>&1
+	test -s build/layout/elkhorn_cbank.gds
 
 build/layout/elkhorn_core_merged.spice: build/layout/elkhorn_core.gds scripts/merge_fingers.py
-	$(SIGNOFF) extract $(CORE) elkhorn_core
-	python3 scripts/merge_fingers.py build/extracted/elkhorn_core.spice $@
+	$(SIGNOFF) extract layout/extract.toml elkhorn_core
+	python3 scripts/merge_fingers.py build/extracted/elkhorn_core.spice build/layout/elkhorn_core_straps.txt $@
 
 # ----------------------------------------------------------------------------
 # tests and sign-off

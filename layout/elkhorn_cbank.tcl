@@ -313,6 +313,10 @@ proc ::cbank::draw {} {
         via1 [expr {$tap_x + 0.02}] [expr {$switch_y + 1.55}] [expr {$tap_x + 0.28}] [expr {$switch_y + 1.85}]
         lappend drops [list bottom$b $tap_x [expr {$switch_y + 2.0}]]
 
+        # named for the bank's bench, which probes the plates
+        box [ongrid $last]um [ongrid [expr {$switch_y + 1.4}]]um [ongrid [expr {$tap_x + 0.3}]]um [ongrid [expr {$switch_y + 2.0}]]um
+        label bottom$b c m2
+
         # substrate tap under the body
         stack $xc [expr {$switch_y - 4.55}]
         rect mcon [expr {$xc - 0.35}] [expr {$switch_y - 4.635}] [expr {$xc + 0.35}] [expr {$switch_y - 4.465}]
