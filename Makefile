@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/elkhorn.toml
 CORE    := signoff/elkhorn_core.toml
 
-.PHONY: all build layout test signoff check main budget codes crossings clean
+.PHONY: all build layout gds test signoff check main budget codes crossings results layout-plot clean
 
 all: build
 
@@ -15,6 +15,7 @@ include mk/ctrl.mk
 # build from source
 # ----------------------------------------------------------------------------
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := $(wildcard layout/*.tcl)
 
@@ -23,7 +24,12 @@ build: rtl layout
 # the drawn core, and its extraction with parallel fingers merged
 layout: build/layout/elkhorn_core_merged.spice
 
-build/layout/elkhorn_core.gds: $(LAYOUT)
+gds: build/layout/elkhorn_core.gds
+
+ip/elkhorn_cbank.spice: ip/gen_cbank.py
+	python3 ip/gen_cbank.py
+
+build/layout/elkhorn_core.gds: $(LAYOUT) ip/elkhorn_cbank.spice
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/elkhorn_core.tcl > build/magic_core.log 2>&1 || { cat build/magic_core.log; exit 1; }
 	test -s $@
@@ -31,7 +37,7 @@ build/layout/elkhorn_core.gds: $(LAYOUT)
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC)) > build/magic_cbank.log 2>&1
 	test -s build/layout/elkhorn_cbank.gds
 
-build/layout/elkhorn_core_merged.spice: build/layout/elkhorn_core.gds scripts/merge_fingers.py
+build/layout/elkhorn_core_merged.spice: build/layout/elkhorn_core.gds scripts/merge_fingers.py $(wildcard ip/*.spice)
 	$(SIGNOFF) extract layout/extract.toml elkhorn_core
 	python3 scripts/merge_fingers.py build/extracted/elkhorn_core.spice build/layout/elkhorn_core_straps.txt $@
 
@@ -59,6 +65,14 @@ budget:
 
 codes: layout
 	python3 scripts/search_codes.py --write
+
+# schematic and extracted figures at the five corners, outside CI
+results: build
+	python3 scripts/results.py
+
+# layout picture for the datasheet
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 # every corner and crossing, outside CI
 crossings: build

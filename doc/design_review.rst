@@ -12,8 +12,10 @@ The plan was read against the specification and its locked limits by readers who
 no part in it. They worked by hand, and every figure in their findings was an estimate
 until the run in the last column was made. A second reading added cases S1 and S2. All
 runs named here are schematic runs of ``signoff sim signoff/elkhorn.toml BENCH`` or of
-the whole ``signoff run``, with first-cut transistors and estimated wire loads. Nothing
-here comes from an extracted layout, because the core is not drawn yet.
+the whole ``signoff run``, with first-cut transistors and estimated wire loads. Cases
+R11 to R20 came from runs at crossings of the specification's ranges and from a reading of
+the repair plan, and are covered on the drawn core's extraction unless the row says
+otherwise.
 
 2. Findings
 -----------
@@ -100,8 +102,9 @@ less than its budget and "minor" otherwise.
      - margin
      - Straps of at most 0.2 ohm a side, carried as a wire load in elkhorn_core and as a
        term of the error budget.
-     - Schematic runs include the 0.2 ohm. The drawn geometry is not there yet (pending
-       item ``extracted_resistance``).
+     - The layout script computes each side's strap resistance from its drawn shapes
+       (0.194 ohm a side) and the extracted netlist carries it as resistors. Row
+       ``strap_resistance`` on the ``straps`` bench.
    * - S1
      - The compression staircase started at -17 dBm, so a true 1-dB point of -16 dBm
        was reported near -13.7 dBm and passed.
@@ -117,5 +120,88 @@ less than its budget and "minor" otherwise.
      - margin
      - The extracted netlist must carry the resistance of the tank, C-bank switch and VSS
        return nets, extracted or computed from the drawn geometry.
-     - Not built yet: the core is not drawn. Listed as ``extracted_resistance`` in
-       signoff/pending.
+     - Tank strap 0.072 ohm, bank OUT strap 0.065 ohm and half the return 0.056 ohm a
+       side, added to the extracted netlist by scripts/merge_fingers.py. Row
+       ``strap_resistance`` (at most 0.2 ohm).
+
+3. Review of the first circuit
+------------------------------
+
+The first circuit was run at crossings of the specification's ranges (R11 to R15), and its
+repair plan was read with hand arithmetic (R16 to R20). The table follows the same form.
+"Extracted" names a run on the drawn core's extraction with its fingers merged and its
+strap resistance added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The switching quad loads the tank at each LO crossing, so the conversion bandwidth
+       reached 75.5 MHz (A) at ff, 1.62 V, 85 C, low R and C against 62.5 MHz.
+     - blocks
+     - A PMOS bleed mirrored from the reference carries 70% of each side's current past
+       the quad, the quad's channel is 0.18 um, ff_hot is a locked corner, and the code
+       search aims at 44 MHz held.
+     - ``tank`` (setting A balanced over held 0.85 at tt, extracted), ``conv_bw_a`` and
+       ``conv_bw_b`` at every corner (41.6 MHz to 52.4 MHz extracted), ``make crossings``.
+   * - R12
+     - An off-turning C-bank plate took 25 us to 32 us to settle after a setting change.
+     - margin
+     - 10 kohm bias and 10 kohm divider legs, 65 uS per off bit in the error budget.
+     - ``cbank_off_recovery`` at every corner on the drawn bank (1.02 us at tt), and the
+       tank's common-mode excursion printed by ``tank``.
+   * - R13
+     - The co-simulated logic drove code pins to 1.8 V while VDD was still ramping.
+     - minor
+     - sky130_fd_sc_hd__buf_2 cells powered from VDD drive every pin.
+     - ``pin_over_supply`` on ``main`` (10 uV at tt, schematic).
+   * - R14
+     - Setting A's first code (30, 011110) reads the same reversed, so the bit-order fault
+       could not fail.
+     - blocks
+     - A wrong bit weight is planted too (bit 4 typed as 6 units), in the generator and
+       the layout script alike. The bit-order fault now patches the layout as well, and
+       setting A's code found on the extracted core is 28 (011100).
+     - Faults ``cbank_bit_weight`` and ``cbank_bit_order`` on ``centre_a``.
+   * - R15
+     - The start-up bench copied the pair and quad devices.
+     - minor
+     - The bench instantiates elkhorn_core with its input networks.
+     - ``startup`` at every corner (ratio 1.000).
+   * - R16
+     - A 0.30 um quad starves its LO drive: the gate swing falls from 0.79 V to 0.47 V.
+     - blocks
+     - The bleed is the main lever; the quad takes only 0.18 um, which raised the gain
+       0.3 dB at tt because its output resistance rose more than its drive fell.
+     - Levers table in the error budget (``conv`` and ``ac`` at tt, schematic), ``noise``
+       at tt.
+   * - R17
+     - With 50 MHz of conversion bandwidth at tt, ff_hot would read above 62.5 MHz.
+     - blocks
+     - The search aims at 44 MHz held, about 45 MHz of conversion bandwidth at tt.
+     - ``search_codes`` at tt on the extracted core, ``make crossings``.
+   * - R18
+     - Faults in the drawn core stop moving their rows once every row runs on the
+       extraction.
+     - blocks
+     - Each circuit fault patches the schematic and the layout script together, and its
+       build redraws and re-extracts the core.
+     - Fault entries with ``build = "make layout"``.
+   * - R19
+     - A per-finger extraction (1,869 fingers) would make p1db and main overrun CI; conv
+       alone ran for more than 10 minutes at tt.
+     - blocks
+     - scripts/merge_fingers.py merges parallel fingers into 119 devices and keeps Magic's
+       capacitance; signoff's ``extracted`` key checks that it matches the schematic.
+     - ``pex`` on signoff/elkhorn_core.toml; conv takes 48 s and p1db 212 s at tt.
+   * - R20
+     - A 1 us recovery needs a stiffer mid-rail than the unbypassed 25 kohm divider.
+     - margin
+     - 10 kohm legs (90 uA a bank).
+     - ``cbank_off_recovery`` and the error budget's Gplate column.

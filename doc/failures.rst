@@ -97,3 +97,44 @@ At the four crossings of ss devices with low R and C, setting A's balanced-quad 
 resistance is 0.75 to 0.78 of the held figure, against the project row's 0.8 (make
 crossings, schematic). The conversion bandwidth at those crossings is 48.5 MHz to 52.4 MHz,
 inside its limits, so the case is listed in signoff/pending rather than mended.
+
+10. Per-finger extraction too slow for CI
+-----------------------------------------
+
+Magic extracts each gate finger as its own device: 1,869 MOSFET fingers against the
+schematic's 119 devices. One conv run at tt on that netlist was stopped after 10 minutes
+(schematic: 16 s). scripts/merge_fingers.py now merges each group of parallel fingers into
+one device of nf fingers with summed junction areas and keeps Magic's capacitors as they
+are. signoff's ``extracted`` key checks that the merged netlist matches the schematic and
+holds Magic's capacitance. conv then takes 48 s and p1db 212 s at tt.
+
+11. Resistor markers lost in a second GDS write
+-----------------------------------------------
+
+Writing the C bank's GDS after the core's in the same Magic session gave resistors that
+extracted as res_generic_po, so LVS failed. The bank's GDS is now written by a second,
+separate Magic run from the saved .mag files.
+
+12. VDD shorted to VSS in the first LVS
+---------------------------------------
+
+The via that brought each C bank's VDD pin down to its track sat just inside the bank,
+on the bank's p-tap guard ring. The via now sits below the bank, in the VSS strap's
+channel, where only met2 and met1 run.
+
+13. Plate nets unnamed in the bank's own extraction
+---------------------------------------------------
+
+The cbank bench probes each bit's bottom plate by name, and the bank's own extraction
+named those nets by position. The layout now labels each plate net (bottom0 to bottom5)
+inside the bank.
+
+14. Centre lower on the extracted core
+--------------------------------------
+
+On the extracted core the held centre of setting A fell from 199.1 MHz to 192.0 MHz at tt
+with the schematic's codes. Wiring capacitance adds to it, and Magic counts the overlap of
+each MIM unit's met4 contact plate over its met3 bottom plate as wiring capacitance (about
+25 fF a unit, 1.6 pF a bank), which the device model already holds. The codes were searched
+again on the extracted core (A: C 28, R 4; B: C 52, R 11), so the centres are right on
+what is signed off, and the real centre may sit up to about 2.5% higher than reported.

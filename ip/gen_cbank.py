@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
-BITS = 6
+# MIM units per bit, bit 0 first; layout/elkhorn_cbank.tcl draws the same list
+UNITS = (1, 2, 4, 8, 16, 32)
+BITS = len(UNITS)
 
 # unit capacitor
 UNIT_SIDE = 15.66          # um, (15.66 + 0.15)^2 * 2 fF/um^2 = 0.500 pF at tt
@@ -72,7 +74,7 @@ def netlist():
     lines.append(resistor("XRlower", "midrail", "VSS", DIVIDER_L, "equal legs for VDD/2"))
 
     for bit in reversed(range(BITS)):
-        units = 2 ** bit
+        units = UNITS[bit]
         fingers = LSB_FINGERS * units
         width = FINGER_W * fingers
         bottom, gate, buffer, code = f"bottom{bit}", f"gate{bit}", f"buffer{bit}", f"C{bit}"
