@@ -15,10 +15,18 @@ the IF. The tank's 40 nH inductor is fixed and sits outside the core. A 6-bit MI
 sets the centre and a 5-bit res_high_po bank restores the bandwidth, so setting B, with
 the larger capacitance, needs the smaller resistance and carries about 5 dB less gain. A
 constant-gm reference sets the 12 mA tail so that the transconductance follows 1/R of the
-same resistor kind as the degeneration. Source followers buffer the IF into 1 pF a side.
-The architecture follows section 2.3 of "CMOS Wide Tuning Gilbert Mixer with Controllable
-IF Bandwidth in Upcoming RF Front End for Multi-Band Multi-Standard Applications" (J. Ren,
+same resistor kind as the degeneration. A PMOS bleed mirrored from the same reference
+carries 70% of each side's current past the quad, so the quad's output conductance loads
+the tank little while it switches. Source followers buffer the IF into 1 pF a side. The
+architecture follows section 2.3 of "CMOS Wide Tuning Gilbert Mixer with Controllable IF
+Bandwidth in Upcoming RF Front End for Multi-Band Multi-Standard Applications" (J. Ren,
 2022), and the coarse-then-fine code search follows its sections 3.1 and 3.2.
+
+The core (reference and tail mirror, transconductor, bleed, quad, both C banks and both R
+banks) is drawn by layout/elkhorn_core.tcl from the PDK's device generators. Every row of
+the specification is signed off on its Magic extraction, with parallel fingers merged and
+the strap resistance computed from the drawn shapes added. The input networks, the IF
+buffer, the inductor model and the control logic stay schematic.
 
 2. Ports
 --------
@@ -41,84 +49,102 @@ SETTING_ERROR  output    high while a reserved setting is applied
 3. Settings
 -----------
 
-The codes below were found by ``make codes`` at tt (16 AC runs with the quad held
-switched) and are held for every corner. Centre and bandwidth are those of the search
-at tt.
+The codes below were found by ``make codes`` at tt on the extracted core (AC runs with the
+quad held switched) and are held for every corner. Centre and bandwidth are those of the
+search. The search aims at 44 MHz held, because the conversion bandwidth runs a few
+percent above the held one and the corners and crossings spread it from about -15% to
++16% around tt.
 
 ======= ======== ======== ====== ====== ============ ===============
 Setting RF (GHz) IF (MHz) C code R code Centre (MHz) Bandwidth (MHz)
 ======= ======== ======== ====== ====== ============ ===============
-A       2.2      200      30     7      199.5        50.3
-B       2.15     150      55     15     151.0        49.9
+A       2.2      200      28     4      198.1        43.4
+B       2.15     150      52     11     150.3        44.5
 ======= ======== ======== ====== ====== ============ ===============
 
 A SETTING change reaches the banks on the third CLK edge after it is sampled, once two
-successive synchronized samples agree. After a change, a capacitor bit that turns off
-returns its plate to mid-rail in about 25 us at tt and 32 us at ss_hot. At ss_cold and
-1.62 V the reference starts 100 ns to 200 ns after the supply reaches its level.
+successive synchronized samples agree. The code pins leave the logic through
+sky130_fd_sc_hd__buf_2 cells powered from VDD. A C-bank bit that turns off returns its
+plate to within 50 mV of mid-rail through 10 kohm and the 5 kohm divider; the settling
+time is the ``off_recovery_us`` line of the cbank bench in the results below (drawn bank,
+extracted). At the change the tank's common mode dips and then rises for a few tens of
+nanoseconds (``cm_dip_v`` of the tank bench). Setting B's window in the whole-circuit
+bench opens 115 ns after the change, before the plates have settled, so its margin is a
+bound for a quick change, and the conversion run with its own operating point gives the
+settled figure.
 
-4. Performance
---------------
+4. Electrical characteristics
+-----------------------------
 
-The table gives each figure at each corner. All come from the schematic, in one whole
-``signoff run signoff/elkhorn.toml``. Corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C,
-high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R
-and C).
+The tables below come from ``make results``, which runs each bench of
+signoff/elkhorn.toml at the five corners on the schematic and on the extracted core. Each
+cell gives the schematic figure, then the extracted one. Corners are tt (1.80 V, 27 C),
+ss_hot (1.62 V, 85 C, high R and C), ss_cold (1.62 V, -40 C, high R and C), ff_cold
+(1.98 V, -40 C, low R and C) and ff_hot (1.62 V, 85 C, low R and C). The limits are those
+of the specification, held by ``signoff run signoff/elkhorn.toml`` on the extracted core.
 
-============================= ========= ======= ======= ======= ======= ================
-Figure                        Run       tt      ss_hot  ss_cold ff_cold Limit
-============================= ========= ======= ======= ======= ======= ================
-Conversion gain A (dB)        conv      9.11    6.66    6.98    9.96    at least 5
-Conversion gain B (dB)        conv      4.65    2.74    2.82    5.38    at least 0
-Centre A (MHz)                ac        199.5   187.9   188.1   212.7   170 to 230
-Centre B (MHz)                ac        151.0   141.9   142.1   161.3   127.5 to 172.5
-Bandwidth A (MHz)             ac        50.3    48.3    46.0    54.7    37.5 to 62.5
-Bandwidth B (MHz)             ac        49.9    46.4    45.5    56.0    37.5 to 62.5
-Centre A, fitted (MHz)        conv      199.8   188.0   188.2   213.3   170 to 230
-Centre B, fitted (MHz)        conv      150.8   141.7   141.9   161.6   127.5 to 172.5
-Bandwidth A, fitted (MHz)     conv      55.6    51.2    47.8    60.3    37.5 to 62.5
-Bandwidth B, fitted (MHz)     conv      53.8    48.1    46.4    61.7    37.5 to 62.5
-Input 1-dB compression (dBm)  p1db      > -8    > -8    -10.7   > -8    at least -14
-Tank peak over VDD (V)        p1db      0.25    0.19    0.19    0.28    at most 0.45
-Whole-circuit margin (dB)     main      4.12    1.70    2.01    4.95    at least 0
-Start-up ratio                startup   1.000   1.000   1.000   1.000   0.95 to 1.05
-Bandwidth match (%)           ac        0.7     4.0     1.2     2.3     at most 10
-C-bank Ron C (ps)             cbank     30.1    47.5    33.3    14.8    at most 50
-============================= ========= ======= ======= ======= ======= ================
+The noise figures are estimates: ngspice has no periodic noise analysis, so the held
+figure from .noise is raised by 10 log(pi^2/4) = 3.92 dB for switching and by 3.01 dB for
+the image. The row asks for it at tt. Isolation is the worst of 30 mismatch samples.
 
-The following figures are taken at tt alone, as the specification asks.
+.. include:: results.rst
 
-============================================ ========= ======= ============
-Figure                                       Run       tt      Limit
-============================================ ========= ======= ============
-LO-to-IF isolation, worst of 30 samples (dB) iso       69.2    at least 40
-SSB noise figure A, estimate (dB)            noise     11.4    at most 16
-SSB noise figure B, estimate (dB)            noise     12.4    at most 16
-Power at 1.8 V (mW)                          power     30.1    at most 35
-============================================ ========= ======= ============
+5. Crossings
+------------
 
-The bandwidths fitted to the conversion tones run 3 MHz to 6 MHz above the held AC ones.
-The held run leaves out the quad's switching, whose loading of the tank is the likely
-cause. No run has separated it yet. The whole-circuit margin at ss_hot is 1 dB below the
-conversion run's setting B. ``main`` switches the codes mid-run, and the plates of the
-bits that turned off are still recovering in its B window, which is one candidate cause
-that no run has confirmed yet. The noise figures are estimates: ngspice has no periodic noise analysis, so
-the held figure from .noise is raised by 10 log(pi^2/4) = 3.92 dB for switching and by
-3.01 dB for the image.
+``make crossings`` runs the ac, conv, tank, cbank, startup and power benches on the
+extracted core at the five corners and at the eight crossings of ss devices with low R and
+C and ff devices with high R and C, at both supply ends and both temperature ends. Its
+generated report is doc/crossings.rst, with every row judged at every crossing and the
+misses listed.
 
-5. Response
+6. Layout
+---------
+
+The core measures 490 um by 265 um (133,020 um2, signoff's ``elkhorn_core.area_um2``).
+The C banks flank a centre column that holds, from the bottom, the reference and tail
+mirror, the bleed, the transconductor, the drain channel and the quad; the R banks sit
+above the C banks. A VSS strap on met3, met4 and met5 runs under the whole core and
+carries each bank's switch return, and the C-bank code lines run under it on met2. Each
+tank side reaches its C bank's OUT strap on met4 and met5. The picture below is made by
+``make layout-plot`` (scripts/plot_layout.py) from build/layout/elkhorn_core.gds.
+
+.. image:: layout.png
+
+The core passes the PDK's KLayout deck and Magic's full rules, and LVS matches, in
+``signoff run signoff/elkhorn_core.toml``. Magic extracts 1,869 MOSFET fingers, 126 MIM
+units, 102 resistors and 569 wiring capacitors; scripts/merge_fingers.py merges the
+fingers into 119 devices. The layout script computes each tank side's strap resistance
+from its drawn shapes: 0.072 ohm from the quad to the bank, 0.065 ohm along the bank's OUT
+strap and 0.056 ohm for half the return between the banks, 0.194 ohm a side against the
+0.2 ohm budget. These go into the extracted netlist as resistors.
+
+Magic counts the overlap of each MIM unit's met4 contact plate over its met3 bottom plate
+as wiring capacitance (about 25 fF a unit), which the device model already holds. The
+codes are searched on the extracted core, so the signed-off centres include it; the
+silicon centre may lie up to about 2.5% higher.
+
+7. Response
 -----------
 
-The figure below shows the held IF response of both settings at tt, ss_hot and ff_cold,
-from the ``ac`` bench's raw files of the same run (schematic), plotted by
-``scripts/plot_ac.py``.
+The figure below shows the held IF response of both settings at ss_cold, tt and ff_hot,
+from the ac bench's raw files of ``signoff sim signoff/elkhorn.toml ac`` on the extracted
+core, plotted by ``scripts/plot_ac.py``.
 
 .. image:: ac_response.png
 
-6. Open items
+8. Design review
+----------------
+
+doc/design_review.rst holds every finding against the plan and the first circuit (R1 to
+R20, S1, S2) with the run that covers it, and doc/failures.rst each design failure met
+with its cause and fix. doc/error_budget.rst gives the tank's budget over the corners,
+with the quad's switching loss and the off plates' loss, and the runs that weighed the
+levers on the quad's loss.
+
+9. Open items
 -------------
 
-The Python model (and so the rows on model agreement and IIP3), the drawn and extracted
-core, the resistance of the drawn tank and switch paths, and the planted faults on the
-degeneration and the layout are not built yet. signoff/pending lists each of them, and the
-bit-order fault that setting A's code cannot show.
+The Python model (and so the rows on model agreement and IIP3), the IF buffer's own bench
+and the degeneration fault are not built yet. signoff/pending lists each of them and the
+crossing case of section 5 that misses a project row.

@@ -138,3 +138,15 @@ each MIM unit's met4 contact plate over its met3 bottom plate as wiring capacita
 25 fF a unit, 1.6 pF a bank), which the device model already holds. The codes were searched
 again on the extracted core (A: C 28, R 4; B: C 52, R 11), so the centres are right on
 what is signed off, and the real centre may sit up to about 2.5% higher than reported.
+
+15. Conversion gain margin at ff, 1.62 V, 85 C, high R and C
+------------------------------------------------------------
+
+On the extracted core, make crossings read a conversion gain of 5.24 dB in setting A at the
+crossing of ff devices with high R and C at 1.62 V and 85 C, inside the 5 dB limit but
+short of the 0.5 dB margin that the design holds. That crossing pairs the fast devices'
+low tail current (high resistance) with the narrowest tank. The degeneration went from
+eight 104 ohm legs a side (13 ohm) to ten (10.4 ohm), which raised the effective
+transconductance about 0.8 dB at every corner; the crossing then read 6.03 dB and tt
+10.19 dB (signoff sim conv on the extracted core, before the codes were searched again).
+p1db at tt moved from -11.3 dBm to about -12.6 dBm against the -14 dBm limit.

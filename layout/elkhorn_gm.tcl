@@ -9,7 +9,7 @@ namespace eval ::elkhorn_gm {
     # ------------------------------------------------------------------------
     variable pair_size   {w 300 l 0.15 nf 60}
     variable leg_size    {w 5.73 l 0.55}
-    variable legs        8
+    variable legs        10
 
     # ------------------------------------------------------------------------
     # floorplan, in um
@@ -129,7 +129,7 @@ proc ::elkhorn_gm::draw {} {
     # ------------------------------------------------------------------------
     # degeneration legs
     # ------------------------------------------------------------------------
-    # One row of sixteen legs, PNNP repeated, so SP and SN see the same
+    # One row of twenty legs, PNNP repeated, so SP and SN see the same
     # gradient. Bottom heads go to TAIL, top heads to SP or SN.
     set leg_x0  [expr {$edge + $ring_w + $leg_margin}]
     set leg_y0  [expr {$edge + $ring_w + 1.23}]

@@ -15,7 +15,7 @@ OUTPUT = ROOT / "doc" / "crossings.rst"
 BENCHES = ["ac", "conv", "tank", "cbank", "startup", "power"]
 
 FIGURE = re.compile(r"^(\w+) (\w+)(?: [\w ]+)?: (.*)$")
-VIEW = re.compile(r"^row \S+, .+? on the (\w+):")
+VIEW = re.compile(r"^Not a sign-off\. (.*?); runs in")
 
 
 def corners():
@@ -116,7 +116,10 @@ def main():
 
     text += ["Misses", "------", ""]
     text += [f"- {miss}" for miss in misses] or ["None: every row was met at every corner and crossing."]
-    text += ["", f"View simulated: {', '.join(sorted(views)) or 'not stated'}.", ""]
+    text += ["", "Views as signoff reported them (a cell not named as schematic is simulated from its",
+             "layout's extraction):", ""]
+    text += [f"- {view}" for view in sorted(views)] or ["- not stated"]
+    text += [""]
     OUTPUT.write_text("\n".join(text))
     print(f"crossings: {len(misses)} misses, written to {OUTPUT.relative_to(ROOT)}")
 
