@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/elkhorn.toml
 CORE    := signoff/elkhorn_core.toml
 
-.PHONY: all build layout gds test signoff check main budget codes crossings results layout-plot clean
+.PHONY: all build layout gds test signoff check main budget codes crossings results layout-plot ac-plot clean
 
 all: build
 
@@ -73,6 +73,12 @@ results: build
 # layout picture for the datasheet
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
+
+# held IF response for the datasheet, from the last ac runs on the extracted core
+ac-plot: build
+	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold,tt,ff_hot
+	python3 -m pip install -q matplotlib
+	python3 scripts/plot_ac.py doc/ac_response.png $(addprefix build/signoff/elkhorn.sim.ac/spec/ac/,ss_cold tt ff_hot)
 
 # every corner and crossing, outside CI
 crossings: build
