@@ -60,41 +60,52 @@ not met or parts not built are listed in signoff/pending, which CI prints.
 ## 2. Commands
 
 The required tools are the sign-off command `signoff` (installed on the machine; read
-`signoff help`), ngspice 45, Icarus Verilog, OpenROAD-flow-scripts with the sky130hd
-platform, Python 3 with numpy and pytest, and the SKY130 PDK under `$PDK_ROOT`. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all
-that failed is on the pending list.
+`signoff help`), ngspice 45, Icarus Verilog, Magic and Netgen, KLayout, OpenROAD-flow-scripts
+with the sky130hd platform, Python 3 with numpy and pytest, and the SKY130 PDK under
+`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+means that all that failed is on the pending list.
+
+`make build` compiles the control logic, draws the core with Magic (layout/elkhorn_core.tcl,
+which sources one Tcl file per block), extracts it through `signoff extract` and writes the
+netlist that both configurations simulate: Magic's extraction with its parallel fingers
+merged and the strap resistance computed from the drawn shapes added
+(scripts/merge_fingers.py). GDS, .mag files and netlists stay under build/.
 
 The whole circuit at the typical corner, with its control logic running in ngspice
 through d_cosim, is run and its results printed by:
 
     make main
 
-The tests (pytest, then `signoff run` on signoff/elkhorn.toml) are run by:
+The tests (pytest, then `signoff run` on signoff/elkhorn_core.toml and signoff/elkhorn.toml)
+are run by:
 
     make check
 
-`.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
-clone with an empty HOME and 8 cores, the build, the tests and `signoff run` took 197 s to
-230 s of wall time in two whole runs (24 CPU-minutes), and the whole script under 4 minutes.
+`.ci/run` installs what it needs, builds from source and calls `make check`. CI_WALL_TIME
 
-Other targets: `make budget` writes the error budget (doc/error_budget.rst), `make codes`
-repeats the code search and writes ip/codes.spice and rtl/elkhorn_codes.svh, `make logic`
-and `make flow` run the control logic's bench and its stock OpenROAD flow.
+Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
+crossings and writes doc/crossings.rst, `make results` writes the schematic and extracted
+figures at the five corners to doc/results.rst, `make budget` writes the error budget
+(doc/error_budget.rst), `make codes` repeats the code search on the extracted core and
+writes ip/codes.spice and rtl/elkhorn_codes.svh, `make layout-plot` and `make ac-plot` draw
+the datasheet's pictures, and `make logic` and `make flow` run the control logic's bench and
+its stock OpenROAD flow.
 
 ## 3. Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
-| ip/ | one SPICE subcircuit per block, the generated bank codes |
+| ip/ | one SPICE subcircuit per block, the C bank's generator, the generated bank codes |
+| layout/ | the core's Magic Tcl script, one file per block, the extraction configuration |
 | rtl/ | elkhorn_ctrl and its generated code table |
 | tb/ | the control logic's self-checking bench and reset test |
 | benches/ | ngspice decks of the sign-off benches |
 | elkhorn/ | raw-file reader, measurements and the benches' post-processing |
-| scripts/ | error budget, code search, logic bench, flow, plots |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
+| scripts/ | error budget, code search, finger merge, crossings, results, logic bench, flow, plots |
+| signoff/ | both sign-off configurations, the locked limits, the pending list |
+| crossings/ | the configuration of the crossings, which CI does not run |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | datasheet, error budget, design review, design failures |
+| doc/ | datasheet, results, crossings, error budget, design review, design failures |
 
 The design follows the tunable Gilbert mixer of "CMOS Wide Tuning Gilbert Mixer with
 Controllable IF Bandwidth in Upcoming RF Front End for Multi-Band Multi-Standard
