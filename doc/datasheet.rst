@@ -16,7 +16,7 @@ sets the centre and a 5-bit res_high_po bank restores the bandwidth, so setting 
 the larger capacitance, needs the smaller resistance and carries about 5 dB less gain. A
 constant-gm reference sets the 12 mA tail so that the transconductance follows 1/R of the
 same resistor kind as the degeneration. A PMOS bleed mirrored from the same reference
-carries 70% of each side's current past the quad, so the quad's output conductance loads
+carries 60% of each side's current past the quad, so the quad's output conductance loads
 the tank little while it switches. Source followers buffer the IF into 1 pF a side. The
 architecture follows section 2.3 of "CMOS Wide Tuning Gilbert Mixer with Controllable IF
 Bandwidth in Upcoming RF Front End for Multi-Band Multi-Standard Applications" (J. Ren,

@@ -145,10 +145,10 @@ strap resistance added.
      - The switching quad loads the tank at each LO crossing, so the conversion bandwidth
        reached 75.5 MHz (A) at ff, 1.62 V, 85 C, low R and C against 62.5 MHz.
      - blocks
-     - A PMOS bleed mirrored from the reference carries 70% of each side's current past
+     - A PMOS bleed mirrored from the reference carries 60% of each side's current past
        the quad, the quad's channel is 0.18 um, ff_hot is a locked corner, and the code
        search aims at 44 MHz held.
-     - ``tank`` (setting A balanced over held 0.85 at tt, extracted), ``conv_bw_a`` and
+     - ``tank`` (setting A balanced over held 0.81 at tt, extracted), ``conv_bw_a`` and
        ``conv_bw_b`` at every corner (41.6 MHz to 52.4 MHz extracted), ``make crossings``.
    * - R12
      - An off-turning C-bank plate took 25 us to 32 us to settle after a setting change.

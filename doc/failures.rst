@@ -66,7 +66,7 @@ and 75.5 MHz at ff, 1.62 V, 85 C with low R and C, outside the 62.5 MHz limit. A
 crossing both devices of a quad pair conduct, and their output conductance loads the tank:
 setting A's differential tank resistance fell from 397 ohm held to 221 ohm balanced at tt.
 The quad's current follows the constant-gm tail, which spans 7.3 mA to 17.8 mA. The fix is a
-PMOS bleed (elkhorn_bleed) mirrored from the reference that carries 70% of each side's
+PMOS bleed (elkhorn_bleed) mirrored from the reference that carries 60% of each side's
 current past the quad, and a quad channel of 0.18 um instead of 0.15 um. The tank bench now
 reads 454 ohm held and 384 ohm balanced at tt, and conv reads 45.0 MHz against 43.9 MHz held
 (signoff sim conv and ac at tt, schematic). The code search aims at 44 MHz held, because the
@@ -152,3 +152,13 @@ eight 104 ohm legs a side (13 ohm) to ten (10.4 ohm), which raised the effective
 transconductance about 0.8 dB at every corner; the crossing then read 6.03 dB and tt
 10.19 dB (signoff sim conv on the extracted core, before the codes were searched again).
 p1db at tt moved from -11.3 dBm to about -12.6 dBm against the -14 dBm limit.
+
+16. Compression at ss_cold with the full bleed
+----------------------------------------------
+
+With a bleed of 70% and ten degeneration legs, the results run read p1db -14.14 dBm at
+ss_cold on the extracted core, below the -14 dBm limit. The bleed is a DC current, so a
+large RF swing drives the quad's share of a side's current to zero, and at ss_cold the
+quad kept only 1.1 mA a side. The bleed was set back to 60% (twelve units a side instead
+of fourteen). On the extracted core p1db then reads -13.18 dBm at ss_cold, the tank bench
+0.81 to 0.83 balanced over held, and conv 46.1 MHz against 44.4 MHz held at tt (3.8%).

@@ -8,8 +8,9 @@ XMNR  PBL  NB   VSS  VSS  sky130_fd_pr__nfet_01v8  W=40  L=1    nf=8   ad=11.6 a
 * diode at a high overdrive, so the bleed's gm and noise stay low
 XMPD  PBL  PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=25  L=0.5  nf=5   ad=7.25 as=7.25 pd=52.9   ps=52.9
 
-* bleeds: fourteen times the diode, 70% of each side's current, so the quad
-* carries 30% and loads the tank less while it switches
-XMB1  DP   PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=350 L=0.5  nf=70  ad=101.5 as=101.5 pd=740.6   ps=740.6
-XMB2  DN   PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=350 L=0.5  nf=70  ad=101.5 as=101.5 pd=740.6   ps=740.6
+* bleeds: twelve times the diode, 60% of each side's current, so the quad
+* carries 40% and loads the tank less while it switches. More bleed would
+* leave too little quad current for the RF swing at ss_cold (p1db).
+XMB1  DP   PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=300 L=0.5  nf=60  ad=87.0 as=87.0 pd=634.8    ps=634.8
+XMB2  DN   PBL  VDD  VDD  sky130_fd_pr__pfet_01v8  W=300 L=0.5  nf=60  ad=87.0 as=87.0 pd=634.8    ps=634.8
 .ends elkhorn_bleed

@@ -7,7 +7,7 @@
 # ----------------------------------------------------------------------------
 namespace eval bleed {
     # bleeds XMB1 and XMB2 {W L nf}
-    variable bleed_size  {350 0.5 70}
+    variable bleed_size  {300 0.5 60}
 
     # diode XMPD and reference XMNR {W L nf}
     variable diode_size  {25 0.5 5}
@@ -17,8 +17,8 @@ namespace eval bleed {
     variable unit_nf     5
 
     # unit rows, left to right (A XMB1, B XMB2, P diode, X dummy)
-    variable row_top     {A B A B A B A P B A B A B A B}
-    variable row_bottom  {B A B A B A B X A B A B A B A}
+    variable row_top     {A B A B A B P A B A B A B}
+    variable row_bottom  {B A B A B A X B A B A B A}
 
     # pad geometry of the kit's mos generator
     variable pad_height  0.23

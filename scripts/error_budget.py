@@ -34,12 +34,12 @@ EFFICIENCY = 0.95 * 0.85 * 0.79  # input coupling, switching, buffer
 BIAS_RES = (0.35, 10.0)        # off-plate bias and each divider leg, 10 kohm
 SETTINGS = {"A": (200e6, 44e6), "B": (150e6, 44e6)}
 # Quad loss while it switches, one side: the balanced-quad tank conductance
-# over the held one (tank bench, schematic), times the 0.38 of each LO cycle
+# over the held one (tank bench, schematic, 60% bleed), times the 0.38 of each LO cycle
 # that the quad spends near balance.
 QUAD_SHARE = 0.38
-QUAD_BALANCED_S = {"tt": 2 * (1 / 383.7 - 1 / 454.3), "ss_hot": 2 * (1 / 345.6 - 1 / 402.8),
-                   "ss_cold": 2 * (1 / 366.7 - 1 / 428.4), "ff_cold": 2 * (1 / 439.1 - 1 / 507.0),
-                   "ff_hot": 2 * (1 / 391.3 - 1 / 458.2)}
+QUAD_BALANCED_S = {"tt": 2 * (1 / 391.0 - 1 / 487.5), "ss_hot": 2 * (1 / 354.1 - 1 / 432.7),
+                   "ss_cold": 2 * (1 / 375.9 - 1 / 462.2), "ff_cold": 2 * (1 / 445.8 - 1 / 542.8),
+                   "ff_hot": 2 * (1 / 399.9 - 1 / 486.4)}
 LEVERS = [
     "=============================================  ==========  ==========  ==========  =======",
     "circuit                                        held A MHz  conv A MHz  excess      cg A dB",
@@ -50,6 +50,7 @@ LEVERS = [
     "bleed 60%, quad L 0.15 um, codes for 44 MHz    44.7        47.2        5.4%        9.72",
     "bleed 70%, quad L 0.15 um, codes for 44 MHz    44.8        47.0        5.0%        9.52",
     "bleed 70%, quad L 0.18 um, codes for 44 MHz    43.9        45.0        2.6%        9.81",
+    "bleed 60%, quad L 0.18 um, extracted core      44.4        46.1        3.8%        10.57",
     "=============================================  ==========  ==========  ==========  =======",
 ]
 CORNERS = {
@@ -227,7 +228,9 @@ def main():
           f"{max(reachable) / 1e6:.0f} MHz, which bounds a third centre setting.")
     print("\n\nLevers on the quad's loss\n-------------------------\n")
     print("The conversion bandwidth exceeds the held one by the quad's loss. These runs at tt (signoff sim, "
-          "conv and ac benches, schematic) weighed the levers before the circuit was changed.\n")
+          "conv and ac benches, schematic unless the row says extracted) weighed the levers. The last "
+          "row is the circuit as built: 70% of bleed compressed at -14.1 dBm at ss_cold, so the bleed "
+          "was set back to 60%.\n")
     for line in LEVERS:
         print(line)
     return 1 if worst_centre > 0.10 or narrowest < 37.5e6 or widest > 62.5e6 else 0
