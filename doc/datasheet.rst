@@ -101,7 +101,7 @@ misses listed.
 6. Layout
 ---------
 
-The core measures 490 um by 265 um (133,020 um2, signoff's ``elkhorn_core.area_um2``).
+The core measures 510 um by 277 um (141,449 um2, signoff's ``elkhorn_core.area_um2``).
 The C banks flank a centre column that holds, from the bottom, the reference and tail
 mirror, the bleed, the transconductor, the drain channel and the quad; the R banks sit
 above the C banks. A VSS strap on met3, met4 and met5 runs under the whole core and
@@ -112,11 +112,11 @@ tank side reaches its C bank's OUT strap on met4 and met5. The picture below is 
 .. image:: layout.png
 
 The core passes the PDK's KLayout deck and Magic's full rules, and LVS matches, in
-``signoff run signoff/elkhorn_core.toml``. Magic extracts 1,869 MOSFET fingers, 126 MIM
-units, 102 resistors and 569 wiring capacitors; scripts/merge_fingers.py merges the
+``signoff run signoff/elkhorn_core.toml``. Magic extracts 1,849 MOSFET fingers, 126 MIM
+units, 106 resistors and 571 wiring capacitors; scripts/merge_fingers.py merges the
 fingers into 119 devices. The layout script computes each tank side's strap resistance
 from its drawn shapes: 0.072 ohm from the quad to the bank, 0.065 ohm along the bank's OUT
-strap and 0.056 ohm for half the return between the banks, 0.194 ohm a side against the
+strap and 0.050 ohm for half the return between the banks, 0.188 ohm a side against the
 0.2 ohm budget. These go into the extracted netlist as resistors.
 
 Magic counts the overlap of each MIM unit's met4 contact plate over its met3 bottom plate

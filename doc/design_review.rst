@@ -103,7 +103,7 @@ less than its budget and "minor" otherwise.
      - Straps of at most 0.2 ohm a side, carried as a wire load in elkhorn_core and as a
        term of the error budget.
      - The layout script computes each side's strap resistance from its drawn shapes
-       (0.194 ohm a side) and the extracted netlist carries it as resistors. Row
+       (0.188 ohm a side) and the extracted netlist carries it as resistors. Row
        ``strap_resistance`` on the ``straps`` bench.
    * - S1
      - The compression staircase started at -17 dBm, so a true 1-dB point of -16 dBm
@@ -120,7 +120,7 @@ less than its budget and "minor" otherwise.
      - margin
      - The extracted netlist must carry the resistance of the tank, C-bank switch and VSS
        return nets, extracted or computed from the drawn geometry.
-     - Tank strap 0.072 ohm, bank OUT strap 0.065 ohm and half the return 0.056 ohm a
+     - Tank strap 0.072 ohm, bank OUT strap 0.065 ohm and half the return 0.050 ohm a
        side, added to the extracted netlist by scripts/merge_fingers.py. Row
        ``strap_resistance`` (at most 0.2 ohm).
 
@@ -194,10 +194,10 @@ strap resistance added.
        build redraws and re-extracts the core.
      - Fault entries with ``build = "make layout"``.
    * - R19
-     - A per-finger extraction (1,869 fingers) would make p1db and main overrun CI; conv
+     - A per-finger extraction (1,869 fingers then) would make p1db and main overrun CI; conv
        alone ran for more than 10 minutes at tt.
      - blocks
-     - scripts/merge_fingers.py merges parallel fingers into 119 devices and keeps Magic's
+     - scripts/merge_fingers.py merges the 1,849 fingers into 119 devices and keeps Magic's
        capacitance; signoff's ``extracted`` key checks that it matches the schematic.
      - ``pex`` on signoff/elkhorn_core.toml; conv takes 48 s and p1db 212 s at tt.
    * - R20

@@ -163,3 +163,12 @@ large RF swing drives the quad's share of a side's current to zero, and at ss_co
 quad kept only 1.1 mA a side. The bleed was set back to 60% (twelve units a side instead
 of fourteen). On the extracted core p1db then reads -13.18 dBm at ss_cold, the tank bench
 0.81 to 0.83 balanced over held, and conv 46.1 MHz against 44.4 MHz held at tt (3.8%).
+
+17. Strap resistance over budget after the transconductor grew
+--------------------------------------------------------------
+
+Ten degeneration legs a side widened the transconductor, which widened the centre column
+and lengthened the tank and return straps: the whole CI run read 0.209 ohm a side against
+the 0.2 ohm row. The tank strap now reaches up to the C banks' top edge (18.5 um deep
+instead of 16 um) and the VSS strap is 36 um tall instead of 30 um, which gives 0.188 ohm a
+side (make layout, build/layout/elkhorn_core_straps.txt).

@@ -17,7 +17,7 @@ namespace eval core {
     variable cut   {via2 3.41 via3 3.41 via4 0.38}
 
     # floorplan (um)
-    variable strap_height  30.0
+    variable strap_height  36.0
     variable gap           15.0
     variable edge          14.0
     variable stack_space    2.0
@@ -278,6 +278,7 @@ namespace eval core {
     # From each quad drain pin to its C bank's OUT strap, on met4 and met5,
     # and from the top of that strap up to the R bank's OUT pin.
     set tank_low [expr {$quad_top - $tank_width}]
+    set tank_high [expr {$bank_top - 0.5}]
     foreach side {p n} net {OUTP OUTN} index {3 4} {
         lassign [blockpin elkhorn_quad $net] qx0 qy0 qx1 qy1
         lassign [bankpin $side OUT] ox0 oy0 ox1 oy1
@@ -290,13 +291,13 @@ namespace eval core {
             set sx0 $qx0
             set sx1 $ox1
         }
-        rect m4 $sx0 $tank_low $sx1 $quad_top
-        rect m5 $sx0 $tank_low $sx1 $quad_top
+        rect m4 $sx0 $tank_low $sx1 $tank_high
+        rect m5 $sx0 $tank_low $sx1 $tank_high
         for {set xv [expr {$sx0 + 0.5}]} {$xv < $sx1 - 3.0} {set xv [expr {$xv + 4.0}]} {
-            rect via4 [expr {$xv + 0.4}] [expr {$tank_low + 0.8}] [expr {$xv + 2.4}] [expr {$quad_top - 0.8}]
+            rect via4 [expr {$xv + 0.4}] [expr {$tank_low + 0.8}] [expr {$xv + 2.4}] [expr {$tank_high - 0.8}]
         }
-        label_port $net m4 $sx0 $tank_low [expr {$sx0 + 4.0}] $quad_top $index
-        strap [string tolower $net] {m4 m5} [expr {$side eq "p" ? ($qx0 + $qx1) / 2.0 - ($ox0 + $ox1) / 2.0 : ($ox0 + $ox1) / 2.0 - ($qx0 + $qx1) / 2.0}] $tank_width
+        label_port $net m4 $sx0 $tank_low [expr {$sx0 + 4.0}] $tank_high $index
+        strap [string tolower $net] {m4 m5} [expr {$side eq "p" ? ($qx0 + $qx1) / 2.0 - ($ox0 + $ox1) / 2.0 : ($ox0 + $ox1) / 2.0 - ($qx0 + $qx1) / 2.0}] [expr {$tank_high - $tank_low}]
         rect m4 $ox0 $oy1 $ox1 $ry1
         via m4 $rx0 $ry0 $rx1 $ry1
 
