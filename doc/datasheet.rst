@@ -58,8 +58,8 @@ percent above the held one and the corners and crossings spread it from about -1
 ======= ======== ======== ====== ====== ============ ===============
 Setting RF (GHz) IF (MHz) C code R code Centre (MHz) Bandwidth (MHz)
 ======= ======== ======== ====== ====== ============ ===============
-A       2.2      200      28     4      198.1        43.4
-B       2.15     150      52     11     150.3        44.5
+A       2.2      200      27     4      200.8        44.3
+B       2.15     150      52     10     150.2        43.9
 ======= ======== ======== ====== ====== ============ ===============
 
 A SETTING change reaches the banks on the third CLK edge after it is sampled, once two

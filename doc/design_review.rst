@@ -167,7 +167,7 @@ strap resistance added.
      - blocks
      - A wrong bit weight is planted too (bit 4 typed as 6 units), in the generator and
        the layout script alike. The bit-order fault now patches the layout as well, and
-       setting A's code found on the extracted core is 28 (011100).
+       setting A's code found on the extracted core is 27 (011011).
      - Faults ``cbank_bit_weight`` and ``cbank_bit_order`` on ``centre_a``.
    * - R15
      - The start-up bench copied the pair and quad devices.

@@ -139,7 +139,8 @@ On the extracted core the held centre of setting A fell from 199.1 MHz to 192.0 
 with the schematic's codes. Wiring capacitance adds to it, and Magic counts the overlap of
 each MIM unit's met4 contact plate over its met3 bottom plate as wiring capacitance (about
 25 fF a unit, 1.6 pF a bank), which the device model already holds. The codes were searched
-again on the extracted core (A: C 28, R 4; B: C 52, R 11), so the centres are right on
+again on the extracted core (A: C 28, R 4; B: C 52, R 11; after later changes A: C 27,
+R 4; B: C 52, R 10), so the centres are right on
 what is signed off, and the real centre may sit up to about 2.5% higher than reported.
 
 15. Conversion gain margin at ff, 1.62 V, 85 C, high R and C
