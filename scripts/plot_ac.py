@@ -32,7 +32,7 @@ def main(argv):
                       label=f"{setting.upper()} {folder.name}")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("held gain (dB)")
-    axes.set_title("IF response, quad held switched (schematic, ac bench)")
+    axes.set_title("IF response, quad held switched (extracted core, ac bench)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
