@@ -7,7 +7,8 @@ parallel RLC tank per side whose capacitance and resistance are switched banks
 VDD), so one circuit holds a 50 MHz IF bandwidth at two centres. Setting A converts RF
 2.2 GHz with LO 2.0 GHz to 200 MHz, and setting B converts RF 2.15 GHz to 150 MHz. One
 fixed code per setting is found at the typical corner by a coarse-then-fine search and
-held in the control logic. There is no per-die trim.
+held in the control logic. There is no per-die trim. The core is drawn in Magic from the
+PDK's device generators and signed off on its extraction.
 
 ```
                  VDD ─────────┬────────────────────────┬──────────
@@ -17,6 +18,7 @@ held in the control logic. There is no per-die trim.
   ║  R bank (res_high_po, pfet_01v8 switches at VDD)   x2               ║
   ║  C bank (cap_mim_m3_1, nfet_01v8 switches to VSS)  x2               ║──► IF buffer ──► IFP, IFN
   ║  switching quad ◄── log_p, log_n ◄───── LO input network ◄── LOP, LON
+  ║  PMOS bleed, 60% of each side's current past the quad               ║
   ║  transconductor ◄── rfg_p, rfg_n ◄───── RF input network ◄── RFP, RFN
   ║  tail mirror and constant-gm reference (res_high_po)                ║
   ╚═════════════════════════▲═══════════════════════════════════════════╝
@@ -26,36 +28,49 @@ held in the control logic. There is no per-die trim.
 
 ## 1. Results
 
-The following table gives the worst figure of each row of the specification over the
-corners tt, ss_hot, ss_cold and ff_cold. Every figure comes from the schematic (first-cut
-transistors with junction areas and estimated wire loads) in one whole `signoff run
-signoff/elkhorn.toml`. None comes from an extracted layout, because the core is not drawn
-yet, and none from the model, which is not built yet.
+The following table gives the worst figure of each row of the specification over the five
+corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The extracted column comes from the whole
+`signoff run signoff/elkhorn.toml` of the CI run below, which simulates the drawn core's
+Magic extraction (parallel fingers merged, strap resistance from the drawn shapes added)
+with the blocks around the core (input networks, inductor model, IF buffer, control logic)
+as schematics; signoff's own table calls such a row "met on the schematic" because those
+blocks have no layout. The schematic column comes from `make results`
+(doc/results.rst), the same benches with the core's schematic and the codes found on the
+extracted core, so its centres sit about 4% higher. Nothing comes from the model, which
+is not built yet.
 
-| Row | Limit | Worst (corner) | Run |
-|-----|-------|----------------|-----|
-| Conversion gain A | at least 5 dB | 6.66 dB (ss_hot) | conv |
-| Conversion gain B | at least 0 dB | 2.74 dB (ss_hot) | conv |
-| IF centre A | 170 to 230 MHz | 187.9 to 212.7 MHz (ss_hot, ff_cold) | ac |
-| IF centre B | 127.5 to 172.5 MHz | 141.9 to 161.3 MHz (ss_hot, ff_cold) | ac |
-| IF bandwidth A | 37.5 to 62.5 MHz | 46.0 to 54.7 MHz (ss_cold, ff_cold) | ac |
-| IF bandwidth B | 37.5 to 62.5 MHz | 45.5 to 56.0 MHz (ss_cold, ff_cold) | ac |
-| Input 1-dB compression | at least -14 dBm | -10.7 dBm (ss_cold) | p1db |
-| LO-to-IF isolation, 30 samples | at least 40 dB | 69.2 dB (tt, sample 26) | iso |
-| SSB noise figure A, estimate | at most 16 dB | 11.4 dB (tt) | noise |
-| SSB noise figure B, estimate | at most 16 dB | 12.4 dB (tt) | noise |
-| Power at 1.8 V | at most 35 mW | 30.1 mW (tt) | power |
-| Whole circuit with its logic, margin | at least 0 dB | 1.70 dB (ss_hot) | main |
-| Start-up after a 20 us ramp | 0.95 to 1.05 | 1.000 (every corner) | startup |
-| Bandwidth match (stretch) | at most 10% | 4.0% (ss_hot) | ac |
-| Model conversion gain | within 1 dB | not built | model |
-| IIP3 on the model (stretch) | at least -5 dBm | not built | model |
+| Row | Limit | Extracted, worst (corner) | Schematic, worst | Run |
+|-----|-------|---------------------------|------------------|-----|
+| Conversion gain A | at least 5 dB | 7.56 dB (ss_hot) | 8.89 dB (ff_hot) | conv |
+| Conversion gain B | at least 0 dB | 3.32 dB (ss_hot) | 4.52 dB (ss_hot) | conv |
+| IF centre A | 170 to 230 MHz | 190.1 to 212.8 MHz | 197.3 to 223.4 MHz | ac |
+| IF centre B | 127.5 to 172.5 MHz | 141.8 to 159.6 MHz | 145.7 to 165.4 MHz | ac |
+| IF bandwidth A, held | 37.5 to 62.5 MHz | 42.0 to 49.6 MHz | 42.5 to 51.2 MHz | ac |
+| IF bandwidth B, held | 37.5 to 62.5 MHz | 41.0 to 48.8 MHz | 41.2 to 49.8 MHz | ac |
+| IF bandwidth A, conversion | 37.5 to 62.5 MHz | 43.1 to 51.4 MHz | 43.7 to 53.0 MHz | conv |
+| IF bandwidth B, conversion | 37.5 to 62.5 MHz | 41.3 to 51.6 MHz | 41.6 to 53.4 MHz | conv |
+| Input 1-dB compression | at least -14 dBm | -13.18 dBm (ss_cold) | -13.62 dBm (ss_cold) | p1db |
+| LO-to-IF isolation, 30 samples | at least 40 dB | 61.4 dB (tt, sample 22) | 66.7 dB (tt) | iso |
+| SSB noise figure A, estimate | at most 16 dB | 11.6 dB (tt) | 11.6 dB (tt) | noise |
+| SSB noise figure B, estimate | at most 16 dB | 12.4 dB (tt) | 12.3 dB (tt) | noise |
+| Power at 1.8 V | at most 35 mW | 31.1 mW (tt) | 31.1 mW (tt) | power |
+| Whole circuit with its logic, margin | at least 0 dB | 2.58 dB (ss_hot) | 3.90 dB (ff_hot) | main |
+| Start-up after a 20 us ramp | 0.95 to 1.05 | 1.000 (every corner) | 1.000 (every corner) | startup |
+| Bandwidth match (stretch) | at most 10% | 5.6% (ss_hot) | 6.6% (ss_hot) | ac |
+| Model conversion gain | within 1 dB | not built | not built | model |
+| IIP3 on the model (stretch) | at least -5 dBm | not built | not built | model |
 
-The compression staircase stops at -8 dBm, and at tt, ss_hot and ff_cold the gain had not
-fallen 1 dB there, so -8 dBm is a lower bound at those corners. The noise figure is an
-estimate from .noise with the quad held switched, raised by 3.92 dB for switching and
-3.01 dB for the image. Per-corner figures are in the datasheet (doc/datasheet.rst). Rows
-not met or parts not built are listed in signoff/pending, which CI prints.
+The project's own rows hold as well on the extracted core: the strap resistance is
+0.188 ohm a side (at most 0.2), the C-bank Ron times C 49.7 ps at ss_hot (at most 50), an
+off-turning C-bank plate settles in 1.26 us at worst (at most 1.5 us), setting A's tank
+keeps 0.81 of its resistance with the quad balanced (at least 0.8), and the code pins stay
+within 2 mV of the supply during the ramp. `make crossings` (doc/crossings.rst) runs the
+short benches at eight more crossings of the specification's ranges; the conversion
+bandwidth stays within 39.1 MHz to 53.7 MHz and the conversion gain at or above 6.87 dB (A)
+and 2.45 dB (B) there. The noise figure is an estimate from .noise with the quad held
+switched, raised by 3.92 dB for switching and 3.01 dB for the image. Per-corner figures
+are in the datasheet (doc/datasheet.rst). Rows not met and parts not built are listed in
+signoff/pending, which CI prints.
 
 ## 2. Commands
 
@@ -81,7 +96,10 @@ are run by:
 
     make check
 
-`.ci/run` installs what it needs, builds from source and calls `make check`. CI_WALL_TIME
+`.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
+clone with an empty HOME and 8 cores, the build, the tests and both sign-off runs took
+611 s of wall time (57 CPU-minutes); signoff/elkhorn_core.toml ends in SIGNOFF PASS and
+signoff/elkhorn.toml in SIGNOFF OPEN, with only pending items open.
 
 Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
 crossings and writes doc/crossings.rst, `make results` writes the schematic and extracted
