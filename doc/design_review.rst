@@ -149,7 +149,8 @@ strap resistance added.
        the quad, the quad's channel is 0.18 um, ff_hot is a locked corner, and the code
        search aims at 44 MHz held.
      - ``tank`` (setting A balanced over held 0.81 at tt, extracted), ``conv_bw_a`` and
-       ``conv_bw_b`` at every corner (41.4 MHz to 51.7 MHz extracted; 39.1 MHz to 53.7 MHz over the crossings), ``make crossings``.
+       ``conv_bw_b`` at every corner (41.3 MHz to 51.6 MHz extracted), ``make crossings``
+       (39.0 MHz to 53.6 MHz over every corner and crossing).
    * - R12
      - An off-turning C-bank plate took 25 us to 32 us to settle after a setting change.
      - margin

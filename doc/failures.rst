@@ -71,8 +71,8 @@ current past the quad, and a quad channel of 0.18 um instead of 0.15 um. The tan
 reads 454 ohm held and 384 ohm balanced at tt, and conv reads 45.0 MHz against 43.9 MHz held
 (signoff sim conv and ac at tt, schematic). The code search aims at 44 MHz held, because the
 crossings spread the conversion bandwidth from -15% to +16% about tt. On the extracted core,
-make crossings reads 39.1 MHz to 53.7 MHz over every corner and crossing, with conversion
-gain of at least 6.87 dB in A and 2.45 dB in B (60% bleed, entry 16).
+make crossings reads 39.0 MHz to 53.6 MHz over every corner and crossing, with conversion
+gain of at least 6.88 dB in A and 2.47 dB in B (60% bleed, entry 16).
 
 7. A setting change settled in 25 us to 32 us
 ---------------------------------------------
@@ -98,7 +98,7 @@ At the four crossings of ss devices with low R and C, setting A's balanced-quad 
 resistance is 0.75 to 0.78 of the held figure, against the project row's 0.8 (make
 crossings, schematic, and again on the extracted core), and 0.73 to 0.74 once the bleed was
 set back to 60% (entry 16). The conversion bandwidth at those crossings is 49.4 MHz to
-53.7 MHz on the extracted core, inside its limits, so the case is listed in
+53.6 MHz on the extracted core, inside its limits, so the case is listed in
 signoff/pending rather than mended.
 
 10. Per-finger extraction too slow for CI

@@ -66,8 +66,8 @@ off-turning C-bank plate settles in 1.26 us at worst (at most 1.5 us), setting A
 keeps 0.81 of its resistance with the quad balanced (at least 0.8), and the code pins stay
 within 2 mV of the supply during the ramp. `make crossings` (doc/crossings.rst) runs the
 short benches at eight more crossings of the specification's ranges; the conversion
-bandwidth stays within 39.1 MHz to 53.7 MHz and the conversion gain at or above 6.87 dB (A)
-and 2.45 dB (B) there. The noise figure is an estimate from .noise with the quad held
+bandwidth stays within 39.0 MHz to 53.6 MHz and the conversion gain at or above 6.88 dB (A)
+and 2.47 dB (B) there. The noise figure is an estimate from .noise with the quad held
 switched, raised by 3.92 dB for switching and 3.01 dB for the image. Per-corner figures
 are in the datasheet (doc/datasheet.rst). Rows not met and parts not built are listed in
 signoff/pending, which CI prints.
