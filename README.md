@@ -98,7 +98,7 @@ are run by:
 
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
 clone with an empty HOME and 8 cores, the build, the tests and both sign-off runs took
-611 s of wall time (57 CPU-minutes); signoff/elkhorn_core.toml ends in SIGNOFF PASS and
+611 s and 668 s of wall time in two runs (about 57 CPU-minutes each); signoff/elkhorn_core.toml ends in SIGNOFF PASS and
 signoff/elkhorn.toml in SIGNOFF OPEN, with only pending items open.
 
 Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
