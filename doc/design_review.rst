@@ -161,7 +161,8 @@ strap resistance added.
      - The co-simulated logic drove code pins to 1.8 V while VDD was still ramping.
      - minor
      - sky130_fd_sc_hd__buf_2 cells powered from VDD drive every pin.
-     - ``pin_over_supply`` on ``main`` (10 uV at tt, schematic).
+     - ``pin_over_supply`` on ``main`` (10 uV at tt on the schematic, 1.8 mV at worst on
+       the extracted core, make results).
    * - R14
      - Setting A's first code (30, 011110) reads the same reversed, so the bit-order fault
        could not fail.

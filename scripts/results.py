@@ -56,7 +56,7 @@ def main():
             f"``signoff sim {CONFIG} BENCH --corner {','.join(corners)}`` with and without",
             "``--schematic``. The extracted view is the drawn core's Magic extraction with its fingers",
             "merged and its strap resistance added; the blocks around the core are schematic.",
-            "Where a bench runs mismatch samples, the worst sample is given.", ""]
+            "Where a bench runs mismatch samples, the range over the samples is given, worst first.", ""]
     for bench, names in FIGURES.items():
         views = [run(bench, corners, True), run(bench, corners, False)]
         rows = [[name] + [" / ".join(view.get((corner, name), "none") for view in views) for corner in corners]
