@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/elkhorn.toml
 CORE    := signoff/elkhorn_core.toml
 
-.PHONY: all build layout gds test signoff check main budget codes crossings results layout-plot ac-plot clean
+.PHONY: all build layout gds test signoff check main budget codes crossings results curves layout-plot ac-plot clean
 
 all: build
 
@@ -79,6 +79,12 @@ ac-plot: build
 	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold,tt,ff_hot
 	python3 -m pip install -q matplotlib
 	python3 scripts/plot_ac.py doc/ac_response.png $(addprefix build/signoff/elkhorn.sim.ac/spec/ac/,ss_cold tt ff_hot)
+
+# model curves over input level and IF at the five corners, outside CI
+curves: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+	python3 -m pip install -q matplotlib
+	python3 scripts/curves.py
 
 # every corner and crossing, outside CI
 crossings: build

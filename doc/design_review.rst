@@ -15,7 +15,8 @@ runs named here are schematic runs of ``signoff sim signoff/elkhorn.toml BENCH``
 the whole ``signoff run``, with first-cut transistors and estimated wire loads. Cases
 R11 to R20 came from runs at crossings of the specification's ranges and from a reading of
 the repair plan, and are covered on the drawn core's extraction unless the row says
-otherwise.
+otherwise. R21 to R25 came from the model's block decks and the degeneration fault, and are
+covered on the extracted core.
 
 2. Findings
 -----------
@@ -207,3 +208,42 @@ strap resistance added.
      - margin
      - 10 kohm legs (90 uA a bank).
      - ``cbank_off_recovery`` and the error budget's Gplate column.
+   * - R21
+     - A switching efficiency taken as conversion over held gain makes the model agree
+       with the transistors by construction.
+     - blocks
+     - Each factor comes from its own block deck: G and the input transfer with the quad
+       held and the tank nodes held (gm), the IF current with the LO running and the tank
+       nodes held (switching), the tank impedance with the LO running and no RF
+       (tank_lo), the buffer gain (ifbuf). One conversion run is the comparison only.
+     - ``model_cg`` at every corner; the degeneration fault moves ``model_gain_a`` and
+       ``cg_a`` together.
+   * - R22
+     - The IF tone reader took 32 points a period, and with the tank nodes held the
+       4.125 GHz sum product folded onto 125 MHz (10.0 mS instead of 17.9 mS).
+     - margin
+     - IF tones of the block decks are read at 1,024 points a period.
+     - tests/test_model.py (a planted 4.125 GHz product).
+   * - R23
+     - The held pair's third-order term put the model's P1dB 2.2 dB under the
+       transistors' at ss_cold.
+     - margin
+     - The two-tone staircase runs with the LO switching; the gain is held at its least
+       value past the fitted polynomial's turning point.
+     - ``model`` at ss_cold (-13.8 dBm against -13.2 dBm from p1db, extracted);
+       doc/model_curves.rst.
+   * - R24
+     - The degeneration fault's 1.04 kohm legs either overfilled the centre column
+       (L 17.07) or shrank the leg row under the pair's source risers (W 0.69), which
+       shorted the inputs.
+     - blocks
+     - The legs sit at a fixed pitch; the drawn core is unchanged. The fault sizes every
+       leg W 0.69 L 1.09 in the schematic and the layout script.
+     - Faults ``degeneration_legs`` on ``cg_a`` and ``degeneration_legs_model`` on
+       ``model_gain_a``.
+   * - R25
+     - The held headroom sweep (G 1 dB down as the tank nodes are pulled below the
+       supply) never reached 1 dB within 1.4 V at ff_cold.
+     - minor
+     - The sweep runs to 1.8 V.
+     - ``model`` at ff_cold (gm_headroom_v).

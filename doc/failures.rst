@@ -173,3 +173,36 @@ and lengthened the tank and return straps: the whole CI run read 0.209 ohm a sid
 the 0.2 ohm row. The tank strap now reaches up to the C banks' top edge (18.5 um deep
 instead of 16 um) and the VSS strap is 36 um tall instead of 30 um, which gives 0.188 ohm a
 side (make layout, build/layout/elkhorn_core_straps.txt).
+
+18. Sum product folded onto the lowest IF tone
+----------------------------------------------
+
+The first switching deck read a conversion transconductance of 10.0 mS at 125 MHz against
+17.6 mS at the other four tones (tt, extracted core). With the tank nodes held, the drain
+currents carry the sum products near 4.1 GHz unfiltered, and the tone reader took 32
+points a period, 4 GHz at 125 MHz, which folded 4.125 GHz onto 125 MHz. The block decks
+now read IF tones at 1,024 points a period, about 8 ps a point, and a test plants a larger
+4.125 GHz product beside a known 125 MHz current. The 200 MHz figure moved by 0.6%.
+
+19. Third-order term of the held pair overstated the compression
+----------------------------------------------------------------
+
+A two-tone staircase into the pair with the quad held read an IM3 slope above 3 and gave a
+model P1dB of -15.4 dBm at ss_cold, 2.2 dB below the transistors' -13.2 dBm (p1db bench,
+extracted). With the quad held, its source nodes sit at another level than while it
+switches, and at 1.62 V the pair's own headroom differs with them. The staircase now runs
+with the LO switching and the tank nodes held, and the IF products give the third-order
+term. Its slope is below 3, so the fitted fifth-order term expands; the model holds the
+gain at its least value past the fit's turning point and takes the first level where the
+gain is 1 dB down.
+
+20. Degeneration fault did not fit or did not match
+---------------------------------------------------
+
+Legs 17.07 um long (1.04 kohm at W 5.73) made the centre column 235.8 um tall against the
+222.3 um beside the C banks, and the layout script stopped. Legs of W 0.69 and L 1.09 fit,
+but the transconductor's leg row then shrank under the pair's source risers, and
+extraction found the inputs shorted to VSS. The legs now sit at a fixed 6.33 um pitch, so
+their straps keep their span whatever the legs' width. The drawn core and its extraction
+are unchanged (the merged netlists compare equal), and the faulted copy extracts and
+matches.

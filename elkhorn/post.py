@@ -187,7 +187,174 @@ def main_bench(folder, codes_file=Path(__file__).resolve().parent.parent / "ip" 
     _print("pin_over_supply_v", max(float(np.max(np.real(plot[pin])[ramp] - supply)) for pin in pins))
 
 
-BENCHES = {"main": main_bench, "ac": ac, "conv": conv, "p1db": p1db, "iso": iso}
+# ----------------------------------------------------------------------------
+# block decks of the model
+# ----------------------------------------------------------------------------
+# The block figures are returned as dictionaries, so that the model can take
+# them directly; run as a bench's post, they are printed.
+TWO_TONES_HZ = (2.175e9, 2.2e9)
+TWO_TONE_WINDOWS = ((40e-9, 80e-9), (120e-9, 160e-9))
+GM_HEADROOM_STEP = 0.1
+IF_TONES_HZ = tuple(hz - LO_HZ for hz in CONV_TONES_HZ)
+# The held tank nodes carry the sum products (RF + LO near 4.1 GHz) unfiltered,
+# and 32 points a period of 125 MHz would fold 4.125 GHz onto it, so IF tones
+# are read at about 8 ps a point.
+IF_POINTS = 1024
+
+
+def _branch(plot, source):
+    return plot[f"i({source})"] if f"i({source})" in plot else plot[f"{source}#branch"]
+
+
+def gm_figures(folder):
+    """G and input transfer at the RF tones, and the headroom of the held quad."""
+    figures = {}
+    plot = raw.read_one(folder / "gm_ac.raw")
+    freq = np.real(plot["frequency"])
+    drain = _branch(plot, "vsp") - _branch(plot, "vsn")
+    gates = _differential(plot, "rfg_p", "rfg_n")
+    pins = _differential(plot, "rfp", "rfn")
+    source = _differential(plot, "rfa", "rfb")
+    for index, rf_hz in enumerate(freq):
+        if not any(abs(rf_hz - hz) < 1e3 for hz in CONV_TONES_HZ):
+            raise MeasureError(f"gm_ac.raw has {rf_hz:g} Hz, not a conversion tone")
+        key = round((rf_hz - LO_HZ) / 1e6)
+        figures[f"g_{key}_ms"] = abs(drain[index] / gates[index]) * 1e3
+        figures[f"h_in_{key}"] = abs(gates[index] / pins[index])
+        figures[f"h_src_{key}"] = abs(pins[index] / source[index])
+    if len(freq) != len(CONV_TONES_HZ):
+        raise MeasureError(f"gm_ac.raw holds {len(freq)} frequencies, not {len(CONV_TONES_HZ)}")
+
+    # headroom: the drop below the supply where G has fallen by 1 dB
+    plots = raw.read(folder / "gm_headroom.raw")
+    gains = []
+    for plot in plots:
+        drain = _branch(plot, "vsp") - _branch(plot, "vsn")
+        gains.append(20 * math.log10(abs(drain[0] / _differential(plot, "rfg_p", "rfg_n")[0])))
+    drops = GM_HEADROOM_STEP * np.arange(len(gains))
+    loss = gains[0] - np.asarray(gains)
+    over = np.nonzero(loss >= 1)[0]
+    if len(plots) < 2 or not over.size:
+        raise MeasureError(f"G does not fall by 1 dB within {drops[-1]:.2f} V below the supply")
+    index = over[0]
+    share = (1 - loss[index - 1]) / (loss[index] - loss[index - 1])
+    figures["headroom_v"] = drops[index - 1] + share * GM_HEADROOM_STEP
+    return figures
+
+
+def third_order(time, gates, drain, windows=TWO_TONE_WINDOWS):
+    """g1, g3, g5 of the IF drain current against the gate voltage, and the
+    IM3 figures, from a two-tone staircase of two levels.
+
+    For i = g1 v + g3 v^3 + g5 v^5 and two tones of A each, the fundamental is
+    g1 A + 9/4 g3 A^3 + 25/4 g5 A^5 and the product at 2 f1 - f2 is
+    3/4 g3 A^3 + 25/8 g5 A^5. The fundamentals must compress, so g3 is
+    negative; g5 takes the sign that the IM3 slope shows. The tones convert
+    with the LO, so the currents are read at the IF."""
+    low, high = (hz - LO_HZ for hz in TWO_TONES_HZ)
+    figures, drives, wanted, third = {}, [], [], []
+    for step, window in enumerate(windows):
+        drives.append(np.mean([tone(time, gates, hz, *window)[0] for hz in TWO_TONES_HZ]))
+        wanted.append(np.mean([tone(time, drain, hz, *window, samples_per_period=IF_POINTS)[0] for hz in (low, high)]))
+        third.append(np.mean([tone(time, drain, 2 * low - high, *window, samples_per_period=IF_POINTS)[0],
+                              tone(time, drain, 2 * high - low, *window, samples_per_period=IF_POINTS)[0]]))
+        if third[-1] <= 0 or wanted[-1] <= 0:
+            raise MeasureError("no fundamental or no third-order product in the two-tone run")
+        figures[f"im3_{step}_dbc"] = 20 * math.log10(third[-1] / wanted[-1])
+        figures[f"drive_{step}_mv"] = drives[-1] * 1e3
+    if wanted[1] / drives[1] >= wanted[0] / drives[0]:
+        raise MeasureError("the two-tone run shows no compressive third-order term: the fundamental does not compress")
+    slope = 20 * math.log10(third[1] / third[0]) / (20 * math.log10(drives[1] / drives[0]))
+    sign = 1.0 if slope >= 3 else -1.0
+    rows = [[0.75 * drive ** 3, sign * 25 / 8 * drive ** 5] for drive in drives]
+    g3, g5 = np.linalg.solve(rows, third)
+    g3, g5 = -g3, -sign * g5
+    g1 = (wanted[0] - 9 / 4 * g3 * drives[0] ** 3 - 25 / 4 * g5 * drives[0] ** 5) / drives[0]
+    if g3 >= 0 or g1 <= 0:
+        raise MeasureError("the two-tone run shows no compressive third-order term")
+    figures["g1_ms"] = g1 * 1e3
+    figures["g3_ma_per_v3"] = g3 * 1e3
+    figures["g5_ma_per_v5"] = g5 * 1e3
+    figures["im3_slope"] = slope
+    figures["ip3_gate_v"] = math.sqrt(4 / 3 * g1 / -g3)
+    return figures
+
+
+def switching_figures(folder):
+    """Conversion transconductance, IF current at the held tank nodes over the
+    RF voltage at the pins, for each conversion tone, and the third-order
+    term of the conversion from the two-tone staircase."""
+    plot = raw.read_one(folder / "switching.raw")
+    time = np.real(plot["time"])
+    drain = np.real(_branch(plot, "vsp") - _branch(plot, "vsn"))
+    pins = np.real(_differential(plot, "rfp", "rfn"))
+    figures = {}
+    for rf_hz in CONV_TONES_HZ:
+        rf_amp, _ = tone(time, pins, rf_hz, *CONV_WINDOW)
+        if_amp, _ = tone(time, drain, rf_hz - LO_HZ, *CONV_WINDOW, samples_per_period=IF_POINTS)
+        if rf_amp <= 0:
+            raise MeasureError(f"no RF tone at {rf_hz:g} Hz on the input pins")
+        figures[f"g_conv_{round((rf_hz - LO_HZ) / 1e6)}_ms"] = if_amp / rf_amp * 1e3
+
+    plot = raw.read_one(folder / "switching_two.raw")
+    figures.update(third_order(np.real(plot["time"]), np.real(_differential(plot, "rfg_p", "rfg_n")),
+                               np.real(_branch(plot, "vsp") - _branch(plot, "vsn"))))
+    return figures
+
+
+TANK_TEST_AMPS = 20e-6
+
+
+def tank_lo_figures(folder):
+    """Tank impedance per side at each IF tone with the LO running."""
+    figures = {}
+    for setting in ("a", "b"):
+        plot = raw.read_one(folder / f"tank_lo_{setting}.raw")
+        time = np.real(plot["time"])
+        tank = np.real(_differential(plot, "xdut.outp", "xdut.outn"))
+        for if_hz in IF_TONES_HZ:
+            amplitude, _ = tone(time, tank, if_hz, *CONV_WINDOW, samples_per_period=IF_POINTS)
+            # a test current I into one side and out of the other gives 2 I Z
+            figures[f"z_{setting}_{round(if_hz / 1e6)}_ohm"] = amplitude / (2 * TANK_TEST_AMPS)
+    return figures
+
+
+def ifbuf_figures(folder):
+    """Buffer gain, IF out over tank, at the IF tones and its -3 dB frequency."""
+    figures = {}
+    for setting in ("a", "b"):
+        plot = raw.read_one(folder / f"ifbuf_{setting}.raw")
+        freq = np.real(plot["frequency"])
+        ratio = np.abs(_differential(plot, "ifp", "ifn") / _differential(plot, "xdut.outp", "xdut.outn"))
+        for index, if_hz in enumerate(freq):
+            figures[f"gain_{setting}_{round(if_hz / 1e6)}"] = float(ratio[index])
+    figures["gain_a"] = figures["gain_a_200"]
+    figures["gain_b"] = figures["gain_b_150"]
+    plot = raw.read_one(folder / "ifbuf_wide.raw")
+    freq = np.real(plot["frequency"])
+    ratio = np.abs(_differential(plot, "ifp", "ifn") / _differential(plot, "xdut.outp", "xdut.outn"))
+    reference = np.interp(200e6, freq, ratio)
+    below = np.nonzero(ratio < reference / math.sqrt(2))[0]
+    if not below.size or below[0] == 0:
+        raise MeasureError(f"the buffer does not fall 3 dB below {freq[-1]:g} Hz")
+    index = below[0]
+    figures["bw_ghz"] = float(np.interp(reference / math.sqrt(2), ratio[index - 1:index + 1][::-1],
+                                        freq[index - 1:index + 1][::-1])) / 1e9
+    return figures
+
+
+def _printing(figures_of):
+    def bench(folder):
+        for name, value in figures_of(folder).items():
+            _print(name, value)
+    return bench
+
+
+BLOCKS = {"gm": gm_figures, "switching": switching_figures, "tank_lo": tank_lo_figures, "ifbuf": ifbuf_figures}
+
+
+BENCHES = {"main": main_bench, "ac": ac, "conv": conv, "p1db": p1db, "iso": iso,
+           **{name: _printing(figures) for name, figures in BLOCKS.items()}}
 
 
 def main(argv):

@@ -20,6 +20,7 @@ namespace eval ::elkhorn_gm {
     variable ring_w      0.77
     variable pair_gap    0.70
     variable leg_gap     0.60
+    variable leg_pitch   6.33
     variable leg_margin  2.00
     variable riser_w     1.70
     variable gate_w      0.70
@@ -136,17 +137,22 @@ proc ::elkhorn_gm::draw {} {
     set leg_box {}
     set count   {P 0 N 0}
     set x       $leg_x0
+    # The legs sit at a fixed pitch, so the straps under the pair's source
+    # risers keep their span whatever the legs' width.
     foreach side $leg_order {
         dict incr count $side
         set name   R$side[dict get $count $side]
         set extent [place $leg_cell $name $x $leg_y0 $res_common]
+        if {[lindex $extent 2] - [lindex $extent 0] + $leg_gap > $leg_pitch + 0.001} {
+            error "a degeneration leg of w $leg_w is wider than its $leg_pitch um pitch"
+        }
         lappend leg_box [list $side {*}$extent]
-        set x [expr {[lindex $extent 2] + $leg_gap}]
+        set x [expr {$x + $leg_pitch}]
     }
     # The generator draws the body 0.16 um shorter than l, and extraction
     # adds it back.
     set leg_h  [expr {[lindex $leg_box 0 4] - $leg_y0}]
-    set leg_x1 [lindex $leg_box end 3]
+    set leg_x1 [expr {$x - $leg_gap}]
     set head_h [expr {($leg_h - ($leg_l - 0.16)) / 2.0}]
     set width  [expr {$leg_x1 + $leg_margin + $ring_w + $edge}]
 

@@ -27,7 +27,27 @@ FIGURES = {
     "tank": ["bal_ratio_a", "cm_dip_v"],
     "cbank": ["ronc_ps", "off_recovery_us"],
     "main": ["margin_db", "pin_over_supply_v"],
+    "ifbuf": ["gain_a", "gain_b", "bw_ghz"],
+    "model": ["cg_a_db", "cg_b_db", "cg_error_db", "centre_a_mhz", "bw_a_mhz", "centre_b_mhz", "bw_b_mhz",
+              "p1db_dbm", "iip3_dbm", "nf_a_db", "nf_b_db", "l_a_nh", "c_a_pf", "c_b_pf", "eta_a", "eta_b"],
 }
+# Electrical characteristics: (label, limit, transistor bench and figure, model figure or None)
+SUMMARY = [
+    ("Conversion gain A (dB)", "5 min", ("conv", "cg_a_db"), "cg_a_db"),
+    ("Conversion gain B (dB)", "0 min", ("conv", "cg_b_db"), "cg_b_db"),
+    ("Centre A, held (MHz)", "170 to 230", ("ac", "centre_a_mhz"), "centre_a_mhz"),
+    ("Centre B, held (MHz)", "127.5 to 172.5", ("ac", "centre_b_mhz"), "centre_b_mhz"),
+    ("Bandwidth A, held (MHz)", "37.5 to 62.5", ("ac", "bw_a_mhz"), None),
+    ("Bandwidth B, held (MHz)", "37.5 to 62.5", ("ac", "bw_b_mhz"), None),
+    ("Bandwidth A, conversion (MHz)", "37.5 to 62.5", ("conv", "bw_a_mhz"), "bw_a_mhz"),
+    ("Bandwidth B, conversion (MHz)", "37.5 to 62.5", ("conv", "bw_b_mhz"), "bw_b_mhz"),
+    ("Input P1dB (dBm)", "-14 min", ("p1db", "p1db_dbm"), "p1db_dbm"),
+    ("IIP3 (dBm)", "-5 min, stretch", None, "iip3_dbm"),
+    ("SSB NF estimate A (dB)", "16 max at tt", ("noise", "nf_a_db"), "nf_a_db"),
+    ("SSB NF estimate B (dB)", "16 max at tt", ("noise", "nf_b_db"), "nf_b_db"),
+    ("Power (mW)", "35 max at tt", ("power", "power_mw"), None),
+    ("LO-to-IF isolation (dB)", "40 min at tt", ("iso", "lo_if_db"), None),
+]
 LINE = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
 
 
@@ -42,10 +62,33 @@ def run(bench, corners, schematic):
                 if "=" in item:
                     name, value = item.split("=", 1)
                     figures[(match[2], name)] = re.match(r"[-+0-9.eE]+", value)[0]
+    # a command bench prints more figures than the summary line holds
+    if bench == "model":
+        for corner in corners:
+            log = ROOT / "build" / "signoff" / f"elkhorn.sim.{bench}" / "spec" / bench / corner / "command.log"
+            for line in log.read_text().splitlines() if log.exists() else []:
+                match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+                if match:
+                    figures[(corner, match[1])] = match[2]
     if not figures:
         sys.stderr.write(done.stdout + done.stderr)
         raise SystemExit(f"results: {bench} printed no figures")
     return figures
+
+
+def shorten(cell):
+    try:
+        return f"{float(cell):.4g}"
+    except ValueError:
+        return cell
+
+
+def table(header, rows):
+    widths = [max(len(row[index]) for row in rows + [header]) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return lines + [rule, ""]
 
 
 def main():
@@ -57,18 +100,29 @@ def main():
             "``--schematic``. The extracted view is the drawn core's Magic extraction with its fingers",
             "merged and its strap resistance added; the blocks around the core are schematic.",
             "Where a bench runs mismatch samples, the range over the samples is given, worst first.", ""]
-    for bench, names in FIGURES.items():
-        views = [run(bench, corners, True), run(bench, corners, False)]
-        rows = [[name] + [" / ".join(view.get((corner, name), "none") for view in views) for corner in corners]
-                for name in names]
-        header = ["figure"] + corners
-        widths = [max(len(row[index]) for row in rows + [header]) for index in range(len(header))]
-        rule = "  ".join("=" * width for width in widths)
-        text += [bench, "-" * len(bench), "", f"Figures of the {bench} bench, schematic / extracted.", "", rule,
-                 "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-        text += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-        text += [rule, ""]
+    views = {}
+    for bench in FIGURES:
+        views[bench] = [run(bench, corners, True), run(bench, corners, False)]
         print(f"results: {bench} done", flush=True)
+
+    rows = []
+    for label, limit, transistors, modelled in SUMMARY:
+        row = [label, limit]
+        for corner in corners:
+            cells = [view.get((corner, transistors[1]), "none") for view in views[transistors[0]]] if transistors else ["-", "-"]
+            cells.append(views["model"][1].get((corner, modelled), "none") if modelled else "-")
+            row.append(" / ".join(shorten(cell) for cell in cells))
+        rows.append(row)
+    text += ["Electrical characteristics", "--------------------------", "",
+             "The following table gives each figure as schematic / extracted / model. The model",
+             "column is the model bench on the extracted core's block decks at that corner.", ""]
+    text += table(["figure", "limit"] + corners, rows)
+
+    for bench, names in FIGURES.items():
+        rows = [[name] + [" / ".join(view.get((corner, name), "none") for view in views[bench]) for corner in corners]
+                for name in names]
+        text += [bench, "-" * len(bench), "", f"Figures of the {bench} bench, schematic / extracted.", ""]
+        text += table(["figure"] + corners, rows)
     OUTPUT.write_text("\n".join(text))
     print(f"results: wrote {OUTPUT.relative_to(ROOT)}")
 

@@ -1,0 +1,49 @@
+gm: transconductor G, input transfer and headroom, quad held switched
+* ----------------------------------------------------------------------------
+* gm.sp    transconductor G and headroom, quad held
+* ----------------------------------------------------------------------------
+* The tank nodes are held at the supply by the sense sources vsp and vsn, so
+* their currents are the quad's drain currents with no tank in the way.
+.include $ROOT/ip/elkhorn_core.spice
+.include $ROOT/ip/elkhorn_rfin.spice
+.include $ROOT/ip/elkhorn_loin.spice
+.include $ROOT/benches/codes.inc
+Vdd    vdd  0  {vdd}
+Vsel   sel  0  0
+
+Xrfin  rfp rfn rfg_p rfg_n vb_rf 0                 elkhorn_rfin
+Xloin  lop lon log_p log_n vb_lo 0                 elkhorn_loin
+Xcore  vdd 0 outp outn rfg_p rfg_n log_p log_n vb_rf vb_lo nb
++      c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0            elkhorn_core
+
+* quad held switched, tank nodes held
+Rlop   lop  0  50
+Rlon   lon  0  50
+Bhp    log_p  0  V=v(vb_lo)+0.45
+Bhn    log_n  0  V=v(vb_lo)-0.45
+Vsp    vdd  outp  0
+Vsn    vdd  outn  0
+
+* RF: 100 ohm differential source
+Vrf    rfa  0  dc 0 ac 1
+Vrfb   rfb  0  0
+Rrfp   rfa  rfp  50
+Rrfn   rfb  rfn  50
+
+.control
+save vsp#branch vsn#branch v(rfg_p) v(rfg_n) v(rfp) v(rfn) v(rfa) v(rfb)
+
+* G at the RF tones of both settings
+ac lin 5 2.125g 2.225g
+write gm_ac.raw vsp#branch vsn#branch v(rfg_p) v(rfg_n) v(rfp) v(rfn) v(rfa) v(rfb)
+
+* headroom: G at 2.2 GHz as both tank nodes are pulled below the supply
+set appendwrite
+foreach drop 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8
+  alter vsp dc = $drop
+  alter vsn dc = $drop
+  ac lin 1 2.2g 2.2g
+  write gm_headroom.raw vsp#branch vsn#branch v(rfg_p) v(rfg_n)
+end
+.endc
+.end

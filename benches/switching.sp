@@ -1,0 +1,41 @@
+switching: conversion transconductance and third-order term, LO running, tank nodes held
+* ----------------------------------------------------------------------------
+* switching.sp    conversion transconductance and third order, tank nodes held
+* ----------------------------------------------------------------------------
+* The tank nodes are held at the supply by the sense sources vsp and vsn, so
+* the IF current that the quad delivers is measured with no tank in the way.
+.include $ROOT/ip/elkhorn_core.spice
+.include $ROOT/ip/elkhorn_rfin.spice
+.include $ROOT/ip/elkhorn_loin.spice
+.include $ROOT/benches/codes.inc
+.include $ROOT/benches/sources.inc
+Vdd    vdd  0  {vdd}
+Vsel   sel  0  0
+
+Xrfin  rfp rfn rfg_p rfg_n vb_rf 0                 elkhorn_rfin
+Xloin  lop lon log_p log_n vb_lo 0                 elkhorn_loin
+Xcore  vdd 0 outp outn rfg_p rfg_n log_p log_n vb_rf vb_lo nb
++      c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0            elkhorn_core
+Vsp    vdd  outp  0
+Vsn    vdd  outn  0
+
+* RF: the five conversion tones at -40 dBm available, 8.94 mV peak open
+* circuit each, then two tones at -25 and -19 dBm each (25.1 and 50.2 mV peak
+* per half); v(two) selects the pair
+.param tone_half = 4.472m
+Vtwo   two  0  0
+Vlevel level 0  pwl(0 25.15m 80n 25.15m 80.1n 50.18m 160n 50.18m)
+Brfa   rfa  0  V=(1-v(two))*{tone_half}*(sin(2*pi*2.125e9*time)+sin(2*pi*2.15e9*time)+sin(2*pi*2.175e9*time)+sin(2*pi*2.2e9*time)+sin(2*pi*2.225e9*time))
++      + v(two)*v(level)*(sin(2*pi*2.175e9*time)+sin(2*pi*2.2e9*time))
+Brfb   rfb  0  V=-(1-v(two))*{tone_half}*(sin(2*pi*2.125e9*time)+sin(2*pi*2.15e9*time)+sin(2*pi*2.175e9*time)+sin(2*pi*2.2e9*time)+sin(2*pi*2.225e9*time))
++      - v(two)*v(level)*(sin(2*pi*2.175e9*time)+sin(2*pi*2.2e9*time))
+
+.control
+save vsp#branch vsn#branch v(rfp) v(rfn) v(rfg_p) v(rfg_n)
+tran 10p 120n 0 10p
+write switching.raw vsp#branch vsn#branch v(rfp) v(rfn)
+alter vtwo dc = 1
+tran 10p 160n 0 10p
+write switching_two.raw vsp#branch vsn#branch v(rfg_p) v(rfg_n)
+.endc
+.end

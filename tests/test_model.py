@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------------
+# test_model.py    model equations and block-deck figures
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from elkhorn import model, post
+from elkhorn.measure import MeasureError
+from rawfiles import write_raw
+
+
+# ----------------------------------------------------------------------------
+# equations, against cases worked by hand
+# ----------------------------------------------------------------------------
+def test_conversion_gain_of_the_typical_budget():
+    # 2/pi x 36 mS x 201 ohm x 0.95 x 0.85 x 0.79 = 2.939, 9.36 dB
+    gain = model.conversion_gain(36e-3, 0.95, 0.85, 201, 0.79)
+    assert gain == pytest.approx(2.939, rel=1e-3)
+    assert 20 * math.log10(gain) == pytest.approx(9.36, abs=0.01)
+
+
+def test_tank_impedance_at_centre_and_edges():
+    # R 200 ohm, 200 MHz, Q 4: the -3 dB edges sit at f0 (sqrt(1 + 1/64) -+ 1/8)
+    assert model.tank_impedance(200e6, 200, 200e6, 4) == pytest.approx(200)
+    for edge in (176.556e6, 226.556e6):
+        assert model.tank_impedance(edge, 200, 200e6, 4) == pytest.approx(200 / math.sqrt(2), rel=1e-4)
+
+
+def test_tank_rlc_of_setting_a():
+    # 201 ohm, 200 MHz, 50 MHz: Q 4, C 15.84 pF, L 39.98 nH
+    inductance, capacitance = model.tank_rlc(201, 200e6, 50e6)
+    assert capacitance == pytest.approx(15.84e-12, rel=1e-3)
+    assert inductance == pytest.approx(39.98e-9, rel=1e-3)
+
+
+def test_switching_efficiency_of_ideal_switching():
+    assert model.switching_efficiency(2 / math.pi * 0.036 * 0.95, 0.036, 0.95) == pytest.approx(1.0)
+    assert model.switching_efficiency(0.0174, 0.036, 0.95) == pytest.approx(0.799, rel=1e-3)
+
+
+def test_ssb_noise_figure_adds_switching_and_image():
+    assert model.ssb_noise_figure(5.0) == pytest.approx(5.0 + 3.922 + 3.010, abs=1e-3)
+
+
+def test_ip3_from_the_third_order_term():
+    # g1 = 1, g3 = -4/3 put the intercept at 1 V; 1 V peak open from 100 ohm
+    # is 1.25 mW, 0.97 dBm, and half the transfer doubles the voltage
+    assert model.ip3_gate_volts(1.0, -4 / 3) == pytest.approx(1.0)
+    assert model.ip3_dbm(1.0, 1.0, 1.0) == pytest.approx(0.969, abs=1e-3)
+    assert model.ip3_dbm(1.0, 0.5, 1.0) == pytest.approx(0.969 + 6.021, abs=1e-3)
+
+
+def test_pair_compresses_1_db_at_its_cubic_point():
+    # with g5 = 0 the gain is 1 - a^2 for an intercept of 1 V: 1 dB at a = 0.3297
+    assert 20 * math.log10(model.pair_compression(0.3297, 1.0, -4 / 3, 0.0)) == pytest.approx(-1.0, abs=0.01)
+    assert model.pair_compression(1e-4, 1.0, -4 / 3, 0.0) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_pair_output_never_falls_past_its_peak():
+    drives = np.linspace(0.05, 3.0, 60)
+    outputs = [drive * model.pair_compression(drive, 1.0, -4 / 3, -0.5) for drive in drives]
+    assert np.all(np.diff(outputs) >= -1e-12)
+
+
+def test_pair_gain_never_rises_with_an_expansive_fifth_order():
+    drives = np.linspace(0.01, 1.0, 100)
+    gains = [model.pair_compression(drive, 1.0, -4 / 3, 5.0) for drive in drives]
+    assert np.all(np.diff(gains) <= 1e-12)
+    assert gains[-1] == pytest.approx(1 - 3 / 4 * 4 / 3 * 0.16 + 5 / 8 * 5 * 0.16 ** 2)
+
+
+def test_clamp_compression_of_a_sine_clipped_at_half_its_peak():
+    assert model.clamp_compression(0.3, 0.4) == 1.0
+    assert model.clamp_compression(2.0, 1.0) == pytest.approx(0.609, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# one corner from synthetic block figures
+# ----------------------------------------------------------------------------
+def synthetic_blocks(resistance=200.0, quality=4.0, g=0.036, h_in=0.95, h_src=0.95, eta=0.85, h_buf=0.8):
+    gm = {"headroom_v": 10.0}
+    switching = {"g1_ms": g * 1e3, "g3_ma_per_v3": -4 / 3 * g * 1e3, "g5_ma_per_v5": 0.0}
+    tank, ifbuf = {}, {}
+    for mhz in (125, 150, 175, 200, 225):
+        gm[f"g_{mhz}_ms"] = g * 1e3
+        gm[f"h_in_{mhz}"] = h_in
+        gm[f"h_src_{mhz}"] = h_src
+        switching[f"g_conv_{mhz}_ms"] = 2 / math.pi * g * h_in * eta * 1e3
+        for setting, centre in (("a", 200e6), ("b", 150e6)):
+            tank[f"z_{setting}_{mhz}_ohm"] = model.tank_impedance(mhz * 1e6, resistance, centre, quality)
+            ifbuf[f"gain_{setting}_{mhz}"] = h_buf
+    noise = {"nf_held_a": 5.0, "nf_held_b": 6.0}
+    return {"gm": gm, "switching": switching, "tank_lo": tank, "ifbuf": ifbuf, "noise": noise}
+
+
+def test_corner_recovers_tank_and_gain():
+    figures = model.Corner(synthetic_blocks()).figures()
+    gain = model.conversion_gain(0.036, 0.95, 0.85, 200, 0.8)
+    assert figures["cg_a_db"] == pytest.approx(20 * math.log10(gain), abs=1e-3)
+    assert figures["centre_a_mhz"] == pytest.approx(200, rel=1e-4)
+    assert figures["centre_b_mhz"] == pytest.approx(150, rel=1e-4)
+    assert figures["bw_a_mhz"] == pytest.approx(50, rel=1e-4)
+    assert figures["bw_b_mhz"] == pytest.approx(37.5, rel=1e-4)
+    assert figures["eta_b"] == pytest.approx(0.85)
+    assert figures["nf_b_db"] == pytest.approx(6.0 + 6.932, abs=1e-3)
+
+
+def test_corner_gain_follows_the_tank_resistance():
+    low = model.Corner(synthetic_blocks(resistance=100.0)).figures()["cg_a_db"]
+    high = model.Corner(synthetic_blocks(resistance=200.0)).figures()["cg_a_db"]
+    assert high - low == pytest.approx(6.021, abs=1e-3)
+
+
+def test_corner_p1db_sits_9_6_db_under_ip3_for_a_cubic_pair():
+    figures = model.Corner(synthetic_blocks()).figures()
+    assert figures["p1db_a_dbm"] == pytest.approx(figures["iip3_a_dbm"] - 9.64, abs=0.05)
+
+
+def test_corner_p1db_falls_with_a_low_clamp():
+    blocks = synthetic_blocks()
+    free = model.Corner(blocks).figures()["p1db_a_dbm"]
+    blocks["gm"]["headroom_v"] = 0.05
+    assert model.Corner(blocks).figures()["p1db_a_dbm"] < free - 3
+
+
+def test_corner_names_a_missing_figure():
+    blocks = synthetic_blocks()
+    del blocks["switching"]["g_conv_200_ms"]
+    with pytest.raises(model.ModelError, match="g_conv_200_ms"):
+        model.Corner(blocks).figures()
+
+
+def test_model_needs_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert model.main() == 2
+
+
+# ----------------------------------------------------------------------------
+# block-deck figures from synthetic raw files
+# ----------------------------------------------------------------------------
+def test_switching_ignores_the_folded_sum_product(tmp_path):
+    time = np.arange(0, 121e-9, 5e-12)
+    pins = sum(0.01 * np.sin(2 * math.pi * hz * time) for hz in post.CONV_TONES_HZ)
+    # 2 mA at 125 MHz and a larger sum product at 4.125 GHz
+    drain = 2e-3 * np.sin(2 * math.pi * 125e6 * time) + 5e-3 * np.sin(2 * math.pi * 4.125e9 * time)
+    write_raw(tmp_path / "switching.raw", "Transient Analysis", ["time", "i(vsp)", "i(vsn)", "v(rfp)", "v(rfn)"],
+              [time, drain / 2, -drain / 2, pins / 2, -pins / 2])
+    time, gates, drain = two_tone(0.033, -0.11, -1.2)
+    write_raw(tmp_path / "switching_two.raw", "Transient Analysis", ["time", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)"],
+              [time, drain / 2, -drain / 2, gates / 2, -gates / 2])
+    figures = post.switching_figures(tmp_path)
+    assert figures["g_conv_125_ms"] == pytest.approx(200, rel=1e-3)
+
+
+def test_tank_impedance_from_the_test_current(tmp_path):
+    time = np.arange(0, 121e-9, 5e-12)
+    for setting in ("a", "b"):
+        tank = sum(2 * post.TANK_TEST_AMPS * 100 * mhz / 200 * np.sin(2 * math.pi * mhz * 1e6 * time)
+                   for mhz in (125, 150, 175, 200, 225))
+        write_raw(tmp_path / f"tank_lo_{setting}.raw", "Transient Analysis",
+                  ["time", "v(xdut.outp)", "v(xdut.outn)"], [time, tank / 2, -tank / 2])
+    figures = post.tank_lo_figures(tmp_path)
+    assert figures["z_a_200_ohm"] == pytest.approx(100, rel=1e-3)
+    assert figures["z_b_125_ohm"] == pytest.approx(62.5, rel=1e-3)
+
+
+def gm_raws(tmp_path, g1):
+    freq = np.array(post.CONV_TONES_HZ)
+    gates = 0.9 + 0j * freq
+    write_raw(tmp_path / "gm_ac.raw", "AC Analysis",
+              ["frequency", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)", "v(rfp)", "v(rfn)", "v(rfa)", "v(rfb)"],
+              [freq + 0j, g1 * gates / 2, -g1 * gates / 2, gates / 2, -gates / 2, 0.5 + 0 * gates, -0.5 + 0 * gates,
+               0.5 / 0.95 + 0 * gates, -0.5 / 0.95 + 0 * gates])
+    blobs = []
+    for step in range(19):
+        gain = g1 * (1 if step < 10 else 0.5)
+        one = write_raw(tmp_path / "one.raw", "AC Analysis", ["frequency", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)"],
+                        [np.array([2.2e9 + 0j]), np.array([gain / 2 + 0j]), np.array([-gain / 2 + 0j]),
+                         np.array([0.5 + 0j]), np.array([-0.5 + 0j])])
+        blobs.append(one.read_bytes())
+    (tmp_path / "gm_headroom.raw").write_bytes(b"".join(blobs))
+
+
+def test_gm_figures(tmp_path):
+    gm_raws(tmp_path, 0.033)
+    figures = post.gm_figures(tmp_path)
+    assert figures["g_200_ms"] == pytest.approx(33, rel=1e-6)
+    assert figures["h_in_200"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["h_src_200"] == pytest.approx(0.95, rel=1e-6)
+    # G halves between 0.9 and 1.0 V below the supply; 1 dB is 16% of the way
+    assert figures["headroom_v"] == pytest.approx(0.9 + 0.1 * 1 / 6.021, abs=1e-3)
+
+
+def test_gm_fails_on_a_missing_raw_file(tmp_path):
+    gm_raws(tmp_path, 0.033)
+    (tmp_path / "gm_headroom.raw").unlink()
+    with pytest.raises(Exception, match="no such raw file"):
+        post.gm_figures(tmp_path)
+
+
+def two_tone(g1, g3, g5):
+    """Gate voltage and IF drain current of an ideal switching pair: the
+    polynomial of the two RF tones, times the square wave's 2/pi, at the IF."""
+    time = np.arange(0, 160.5e-9, 2e-12)
+    level = np.where(time < 80e-9, 0.04, 0.08)
+    low, high = (hz - post.LO_HZ for hz in post.TWO_TONES_HZ)
+    gates = level * (np.sin(2 * math.pi * post.TWO_TONES_HZ[0] * time) + np.sin(2 * math.pi * post.TWO_TONES_HZ[1] * time))
+    # the same polynomial, evaluated on the tones moved down to the IF
+    moved = level * (np.sin(2 * math.pi * low * time) + np.sin(2 * math.pi * high * time))
+    drain = 2 / math.pi * (g1 * moved + g3 * moved ** 3 + g5 * moved ** 5)
+    # a sum product near 4.2 GHz, which must not fold onto the IF tones
+    drain += 1e-3 * np.sin(2 * math.pi * (post.TWO_TONES_HZ[1] + post.LO_HZ) * time)
+    return time, gates, drain
+
+
+def test_third_order_recovers_the_polynomial():
+    figures = post.third_order(*two_tone(0.033, -0.11, -1.2))
+    assert figures["g1_ms"] == pytest.approx(2 / math.pi * 33, rel=2e-3)
+    assert figures["g3_ma_per_v3"] == pytest.approx(2 / math.pi * -110, rel=2e-2)
+    assert figures["g5_ma_per_v5"] == pytest.approx(2 / math.pi * -1200, rel=5e-2)
+    assert figures["ip3_gate_v"] == pytest.approx(math.sqrt(4 / 3 * 0.033 / 0.11), rel=1e-2)
+    assert figures["im3_slope"] > 3
+
+
+def test_third_order_rejects_an_expansive_pair():
+    with pytest.raises(MeasureError, match="compressive"):
+        post.third_order(*two_tone(0.033, 0.11, 0.0))
+
+
+def test_ifbuf_gain_and_bandwidth(tmp_path):
+    for setting in ("a", "b"):
+        freq = np.linspace(125e6, 225e6, 5)
+        write_raw(tmp_path / f"ifbuf_{setting}.raw", "AC Analysis",
+                  ["frequency", "v(ifp)", "v(ifn)", "v(xdut.outp)", "v(xdut.outn)"],
+                  [freq + 0j, 0.4 + 0j * freq, -0.4 + 0j * freq, 0.5 + 0j * freq, -0.5 + 0j * freq])
+    freq = np.logspace(8, 10, 200)
+    response = 0.8 / (1 + 1j * freq / 2.5e9)
+    write_raw(tmp_path / "ifbuf_wide.raw", "AC Analysis", ["frequency", "v(ifp)", "v(ifn)", "v(xdut.outp)", "v(xdut.outn)"],
+              [freq + 0j, response / 2, -response / 2, 0.5 + 0j * freq, -0.5 + 0j * freq])
+    figures = post.ifbuf_figures(tmp_path)
+    assert figures["gain_a"] == pytest.approx(0.8)
+    assert figures["bw_ghz"] == pytest.approx(2.5, rel=2e-2)
