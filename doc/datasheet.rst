@@ -28,6 +28,12 @@ the specification is signed off on its Magic extraction, with parallel fingers m
 the strap resistance computed from the drawn shapes added. The input networks, the IF
 buffer, the inductor model and the control logic stay schematic.
 
+A Python model (elkhorn/model.py) gives gain, centre, bandwidth, noise, compression and
+IIP3 from block simulations of the same corner, and is compared with a transistor
+conversion run at every corner. Each figure below names the run and the view that made it:
+schematic, extracted (the drawn core's extraction with the schematic blocks around it) or
+model.
+
 2. Ports
 --------
 
@@ -62,23 +68,28 @@ A       2.2      200      27     4      200.8        44.3
 B       2.15     150      52     10     150.2        43.9
 ======= ======== ======== ====== ====== ============ ===============
 
+4. Setting change
+-----------------
+
 A SETTING change reaches the banks on the third CLK edge after it is sampled, once two
 successive synchronized samples agree. The code pins leave the logic through
 sky130_fd_sc_hd__buf_2 cells powered from VDD. A C-bank bit that turns off returns its
-plate to within 50 mV of mid-rail through 10 kohm and the 5 kohm divider; the settling
-time is the ``off_recovery_us`` line of the cbank bench in the results below (drawn bank,
-extracted). At the change the tank's common mode dips and then rises for a few tens of
-nanoseconds (``cm_dip_v`` of the tank bench). Setting B's window in the whole-circuit
-bench opens 115 ns after the change, before the plates have settled, so its margin is a
-bound for a quick change, and the conversion run with its own operating point gives the
-settled figure.
+plate to within 50 mV of mid-rail through 10 kohm and the 5 kohm divider. The settling
+time is the ``off_recovery_us`` line of the cbank bench in section 5 (drawn bank,
+extracted), 0.80 us to 1.26 us over the corners against the project's 1.5 us. At the
+change the tank's common mode dips and then rises for a few tens of nanoseconds
+(``cm_dip_v`` of the tank bench). Setting B's window in the whole-circuit bench opens
+115 ns after the change, before the plates have settled, so its margin is a bound for a
+quick change, and the conversion run with its own operating point gives the settled
+figure.
 
-4. Electrical characteristics
+5. Electrical characteristics
 -----------------------------
 
 The tables below come from ``make results``, which runs each bench of
-signoff/elkhorn.toml at the five corners on the schematic and on the extracted core. Each
-cell gives the schematic figure, then the extracted one. Corners are tt (1.80 V, 27 C),
+signoff/elkhorn.toml at the five corners on the schematic and on the extracted core. The
+first table gives schematic, extracted and model figures side by side, the bench tables
+the schematic figure, then the extracted one. Corners are tt (1.80 V, 27 C),
 ss_hot (1.62 V, 85 C, high R and C), ss_cold (1.62 V, -40 C, high R and C), ff_cold
 (1.98 V, -40 C, low R and C) and ff_hot (1.62 V, 85 C, low R and C). The limits are those
 of the specification, held by ``signoff run signoff/elkhorn.toml`` on the extracted core.
@@ -89,16 +100,80 @@ the image. The row asks for it at tt. Isolation is the worst of 30 mismatch samp
 
 .. include:: results.rst
 
-5. Crossings
+6. Model
+--------
+
+The model computes each setting's conversion gain as::
+
+    CG = (2/pi) G h_in eta |Z(f_IF)| h_buf
+
+where G is the pair's transconductance (the difference of the drain currents over the
+differential gate voltage), h_in the input network's transfer from the pins to the gates,
+eta the switching efficiency (the IF current over (2/pi) G h_in times the RF voltage at the
+pins), Z one side's tank impedance and h_buf the IF buffer's gain. The tank is a parallel
+RLC, \|Z\| = R / sqrt(1 + Q^2 (f/f0 - f0/f)^2), fitted through its impedance at three IF
+tones of each setting; its f0 and f0/Q are the model's centre and bandwidth, and L and C
+follow from R, f0 and Q. The noise figure is the held figure of the noise deck raised by
+10 log(pi^2/4) for switching and 3 dB for the image, the same estimate as the noise bench.
+
+Compression and IIP3 come from the conversion's third-order term. A two-tone staircase
+gives g1, g3 and g5 of the IF current against the gate voltage, IIP3 is the input where
+(3/4) \|g3\| A^2 equals g1, referred to the 100 ohm source through h_in and the pins'
+transfer h_src, and a single tone of gate amplitude a sees the gain
+1 + (3/4)(g3/g1) a^2 + (5/8)(g5/g1) a^4. Past the fitted polynomial's turning point the
+gain is held, so the model never expands. Each side of the tank is then clipped at the
+quad's headroom, the drop below the supply at which the held G falls 1 dB; it lies between
+1.0 V and 1.5 V and does not bind below -8 dBm.
+
+The model bench (``signoff sim signoff/elkhorn.toml model``) runs the block decks below
+through signoff's header and netlist at the corner that it is given, evaluates the model
+and runs one transistor conversion (the conv deck) at that corner. Its figure
+``cg_error_db`` is the larger of the two settings' differences. The following table gives
+the block decks and what each measures.
+
+========= ================================================================ =============
+Deck      Method                                                           Parameters
+========= ================================================================ =============
+gm        .ac at the five RF tones, quad held, tank nodes held at VDD      G, h_in, h_src
+          through ammeters; .ac at 2.2 GHz with the tank nodes pulled
+          0 V to 1.8 V below VDD                                           headroom
+switching .tran with the LO running and the tank nodes held: five tones    eta
+          at -40 dBm, then two tones at -25 and -19 dBm                    g1, g3, g5
+tank_lo   .tran with the LO running and the RF quiet, a 20 uA test current Z, R, f0, Q
+          at each of the five IF tones
+ifbuf     .ac with the quad held, IF out over tank into 1 pF               h_buf
+noise     .noise with the quad held                                        held NF
+========= ================================================================ =============
+
+The model's figures are in the first table of section 5. On the extracted core its
+conversion gain lies within 0.03 dB of the transistors' at every corner (row model_cg,
+at most 1 dB), its fitted inductance is 40.0 nH to 40.1 nH against the 40 nH model, and its
+P1dB lies 0.15 dB to 0.6 dB below the p1db bench's. IIP3 on the model is -4.4 dBm at
+ss_cold and -0.8 dBm at ff_hot (stretch row iip3, at least -5 dBm). With every degeneration
+leg at 1.04 kohm instead of 104 ohm (fault degeneration_legs), the transistors' gain A at
+tt falls from 10.58 dB to -10.41 dB (conv, extracted) and the model's from 10.55 dB to
+-10.47 dB (model bench at tt on the faulted copy's extraction, outside CI). CI runs the
+fault on both rows, cg_a and model_gain_a.
+
+``make curves`` runs the model bench at the five corners and evaluates each corner's model
+over input level and IF (scripts/curves.py). The plots below are its output: the gain
+change against the RF input, and the conversion gain against the IF with the transistors'
+five tones of the same run as dots. Its tables are in doc/model_curves.rst.
+
+.. image:: model_compression.png
+
+.. image:: model_gain.png
+
+7. Crossings
 ------------
 
-``make crossings`` runs the ac, conv, tank, cbank, startup and power benches on the
-extracted core at the five corners and at the eight crossings of ss devices with low R and
-C and ff devices with high R and C, at both supply ends and both temperature ends. Its
-generated report is doc/crossings.rst, with every row judged at every crossing and the
-misses listed.
+``make crossings`` runs the ac, conv, tank, cbank, startup, power, ifbuf and model
+benches on the extracted core at the five corners and at the eight crossings of ss devices
+with low R and C and ff devices with high R and C, at both supply ends and both
+temperature ends. Its generated report is doc/crossings.rst, with every row judged at
+every crossing and the misses listed.
 
-6. Layout
+8. Layout
 ---------
 
 The core measures 510 um by 277 um (141,449 um2, signoff's ``elkhorn_core.area_um2``).
@@ -124,7 +199,7 @@ as wiring capacitance (about 25 fF a unit), which the device model already holds
 codes are searched on the extracted core, so the signed-off centres include it; the
 silicon centre may lie up to about 2.5% higher.
 
-7. Response
+9. Response
 -----------
 
 The figure below shows the held IF response of both settings at ss_cold, tt and ff_hot,
@@ -133,18 +208,37 @@ core, plotted by ``scripts/plot_ac.py``.
 
 .. image:: ac_response.png
 
-8. Design review
-----------------
+10. Design review
+-----------------
 
-doc/design_review.rst holds every finding against the plan and the first circuit (R1 to
-R20, S1, S2) with the run that covers it, and doc/failures.rst each design failure met
-with its cause and fix. doc/error_budget.rst gives the tank's budget over the corners,
-with the quad's switching loss and the off plates' loss, and the runs that weighed the
-levers on the quad's loss.
+The plan, the first circuit, the repair and the model were each read by reviewers who had
+no part in them, and every finding is kept in doc/design_review.rst with the run that
+covers it (R1 to R25, S1, S2). Ten findings blocked a row or a required part. The
+following table gives them with their fix in short.
 
-9. Open items
--------------
+==== ======================================================= ================================
+Case Failing case                                            Fix and cover
+==== ======================================================= ================================
+R1   tail from a resistor at VDD, 7.2 mA at ss_hot, 1.62 V   constant-gm reference; conv
+S1   staircase from -17 dBm hid a -16 dBm 1-dB point         reference at -40 dBm; p1db
+R11  quad loads the tank at each LO crossing (75.5 MHz)      PMOS bleed, 0.18 um quad; tank
+R14  A's first code read the same reversed                   bit-weight fault added; faults
+R16  a 0.30 um quad starves its LO drive                     bleed as the lever; noise, conv
+R17  50 MHz at tt puts ff_hot above 62.5 MHz                 search aims at 44 MHz held
+R18  faults in the drawn core stop moving their rows         schematic and layout patched
+R19  per-finger extraction overruns CI                       fingers merged; CI wall time
+R21  switching efficiency from conversion over held gain     each factor from its own deck
+R24  degeneration fault overfilled or shorted the layout     legs at a fixed pitch; faults
+==== ======================================================= ================================
 
-The Python model (and so the rows on model agreement and IIP3), the IF buffer's own bench
-and the degeneration fault are not built yet. signoff/pending lists each of them and the
-crossing case of section 5 that misses a project row.
+doc/failures.rst keeps each design failure met with its cause and fix, and
+doc/error_budget.rst gives the tank's budget over the corners, with the quad's switching
+loss and the off plates' loss, and the runs that weighed the levers on the quad's loss.
+
+11. Open items
+--------------
+
+signoff/pending lists what is not met. It holds the crossing case of section 7 that misses
+the project's tank_balanced_a row (0.73 to 0.74 against 0.8 at ss devices with low R and
+C, where the conversion bandwidth stays within its limits), and three findings in the
+PDK's files that the project cannot change.

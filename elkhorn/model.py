@@ -123,6 +123,7 @@ class Corner:
 
     def __init__(self, blocks):
         self.blocks = blocks
+        self.notes = []
         self.tank = {}
         for setting, tones in FITTED_MHZ.items():
             impedance = [self.block("tank_lo", f"z_{setting}_{mhz}_ohm") for mhz in tones]
@@ -163,14 +164,13 @@ class Corner:
     def ip3_dbm(self, setting):
         mhz = round(SETTINGS[setting] / 1e6)
         intercept = ip3_gate_volts(self.block("switching", "g1_ms"), self.block("switching", "g3_ma_per_v3"))
-        return ip3_dbm(intercept, self.block("gm", f"h_in_{mhz}"),
-                       self.block("gm", f"h_src_{mhz}"))
+        return ip3_dbm(intercept, self.block("gm", f"h_in_{mhz}"), self.block("gm", f"h_src_{mhz}"))
 
     def compression_db(self, setting, power_dbm):
         """Gain change at one input level: the conversion's own curve, from the
         two-tone staircase, and the quad's headroom clipping each side of the
         tank."""
-        g, h_in, eta, z_tank, h_buf = self.at(setting, SETTINGS[setting])
+        g, h_in, eta, z_tank, _ = self.at(setting, SETTINGS[setting])
         mhz = round(SETTINGS[setting] / 1e6)
         gate = open_volts(power_dbm, SOURCE_OHMS) * self.block("gm", f"h_src_{mhz}") * h_in
         terms = (self.block("switching", name) for name in ("g1_ms", "g3_ma_per_v3", "g5_ma_per_v5"))
@@ -179,12 +179,15 @@ class Corner:
         return 20 * math.log10(pair * clamp_compression(side, self.block("gm", "headroom_v")))
 
     def p1db_dbm(self, setting, low=-40.0, high=10.0, step=0.25):
-        """First input level, rising from low, where the gain is 1 dB down."""
+        """First input level, rising from low, where the gain is 1 dB down, or
+        high, with a note, where the gain never falls that far."""
         level = low
         while self.compression_db(setting, level) > -1:
             level += step
             if level > high:
-                raise ModelError(f"setting {setting.upper()} does not compress by 1 dB up to {high:g} dBm")
+                self.notes.append(f"setting {setting.upper()} does not compress by 1 dB up to {high:g} dBm; "
+                                  "the top level is given")
+                return high
         below, above = level - step, level
         for _ in range(40):
             middle = (below + above) / 2
@@ -199,7 +202,7 @@ class Corner:
         for setting in SETTINGS:
             resistance, centre, width = self.tank[setting]
             inductance, capacitance = tank_rlc(resistance, centre, width)
-            g, h_in, eta, z_tank, h_buf = self.at(setting, SETTINGS[setting])
+            eta = self.at(setting, SETTINGS[setting])[2]
             found[f"cg_{setting}_db"] = self.gain_db(setting)
             found[f"centre_{setting}_mhz"] = centre / 1e6
             found[f"bw_{setting}_mhz"] = width / 1e6
@@ -291,6 +294,8 @@ def main():
             print(f"{name}_{figure} = {value:.6g}")
     for setting in SETTINGS:
         print(f"noise_nf_held_{setting} = {blocks['noise'][f'nf_held_{setting}']:.6g}")
+    for note in corner.notes:
+        print(f"note: {note}", file=sys.stderr)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     for setting, value in transistors.items():

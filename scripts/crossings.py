@@ -12,7 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/elkhorn_crossings.toml"
 LIMITS = "signoff/elkhorn.limits.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
-BENCHES = ["ac", "conv", "tank", "cbank", "startup", "power"]
+BENCHES = ["ac", "conv", "tank", "cbank", "startup", "power", "ifbuf", "model"]
+# the model prints every block figure; its table keeps these
+KEYS = {"ifbuf": ["gain_a", "gain_b", "bw_ghz"],
+        "model": ["cg_a_db", "transistor_cg_a_db", "cg_b_db", "transistor_cg_b_db", "cg_error_db", "p1db_dbm",
+                  "iip3_dbm"]}
 
 FIGURE = re.compile(r"^(\w+) (\w+)(?: [\w ]+)?: (.*)$")
 VIEW = re.compile(r"^Not a sign-off\. (.*?); runs in")
@@ -60,6 +64,14 @@ def run(bench, names):
         match = FIGURE.match(line)
         if match and match.group(1) == bench:
             figures[match.group(2)] = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
+    # a command bench prints more figures than the summary line holds
+    if bench == "model":
+        for name in names:
+            log = ROOT / "build" / "signoff" / f"elkhorn_crossings.sim.{bench}" / "spec" / bench / name / "command.log"
+            for line in log.read_text().splitlines() if log.exists() else []:
+                match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+                if match:
+                    figures.setdefault(name, {})[match[1]] = match[2]
     if not figures:
         sys.stderr.write(result.stdout + result.stderr)
         raise SystemExit(f"crossings: {bench} printed no figures (exit {result.returncode})")
@@ -91,7 +103,7 @@ def main():
     for bench in BENCHES:
         figures, seen = run(bench, names)
         views |= seen
-        keys = list(next(iter(figures.values())))
+        keys = KEYS.get(bench) or list(next(iter(figures.values())))
         text += [f"{bench}", "-" * len(bench), "", f"Figures printed by the {bench} bench.", ""]
         text += table(["Corner"] + keys, [[name] + [figures.get(name, {}).get(key, "no run") for key in keys]
                                           for name in names])

@@ -125,6 +125,14 @@ def test_corner_p1db_falls_with_a_low_clamp():
     assert model.Corner(blocks).figures()["p1db_a_dbm"] < free - 3
 
 
+def test_corner_p1db_beyond_the_top_level_is_a_noted_bound():
+    blocks = synthetic_blocks()
+    blocks["switching"]["g3_ma_per_v3"] = -1e-6
+    corner = model.Corner(blocks)
+    assert corner.p1db_dbm("a") == 10.0
+    assert "does not compress" in corner.notes[0]
+
+
 def test_corner_names_a_missing_figure():
     blocks = synthetic_blocks()
     del blocks["switching"]["g_conv_200_ms"]
