@@ -145,10 +145,11 @@ ifbuf     .ac with the quad held, IF out over tank into 1 pF               h_buf
 noise     .noise with the quad held                                        held NF
 ========= ================================================================ =============
 
-The model's figures are in the first table of section 5. On the extracted core its
-conversion gain lies within 0.03 dB of the transistors' at every corner (row model_cg,
-at most 1 dB), its fitted inductance is 40.0 nH to 40.1 nH against the 40 nH model, and its
-P1dB lies 0.15 dB to 0.6 dB below the p1db bench's. IIP3 on the model is -4.4 dBm at
+The model's figures are in the first table of section 5 (``make results``, model bench on
+the extracted core). Its conversion gain lies within 0.03 dB of the transistors' at every
+corner (row model_cg, at most 1 dB), its fitted inductance is 40.0 nH to 40.1 nH against
+the 40 nH model, and its P1dB lies within 0.71 dB of the p1db bench's, below it at four
+corners and 0.15 dB above it at ff_hot. IIP3 on the model is -4.4 dBm at
 ss_cold and -0.8 dBm at ff_hot (stretch row iip3, at least -5 dBm). With every degeneration
 leg at 1.04 kohm instead of 104 ohm (fault degeneration_legs), the transistors' gain A at
 tt falls from 10.58 dB to -10.41 dB (conv, extracted) and the model's from 10.55 dB to
@@ -171,7 +172,10 @@ five tones of the same run as dots. Its tables are in doc/model_curves.rst.
 benches on the extracted core at the five corners and at the eight crossings of ss devices
 with low R and C and ff devices with high R and C, at both supply ends and both
 temperature ends. Its generated report is doc/crossings.rst, with every row judged at
-every crossing and the misses listed.
+every crossing and the misses listed. The only miss is the project's tank_balanced_a row at the four
+crossings of ss devices with low R and C (0.73 to 0.74 against 0.8), listed in
+signoff/pending. There the conversion bandwidth stays within its limits, and the model
+stays within 0.03 dB of the transistors' conversion gain at every crossing.
 
 8. Layout
 ---------

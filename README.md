@@ -29,36 +29,43 @@ PDK's device generators and signed off on its extraction.
 ## 1. Results
 
 The following table gives the worst figure of each row of the specification over the five
-corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The extracted column comes from the whole
-`signoff run signoff/elkhorn.toml` of the CI run below, which simulates the drawn core's
-Magic extraction (parallel fingers merged, strap resistance from the drawn shapes added)
-with the blocks around the core (input networks, inductor model, IF buffer, control logic)
-as schematics; signoff's own table calls such a row "met on the schematic" because those
-blocks have no layout. The schematic column comes from `make results`
-(doc/results.rst), the same benches with the core's schematic and the codes found on the
-extracted core, so its centres sit about 4% higher. Nothing comes from the model, which
-is not built yet.
+corners tt, ss_hot, ss_cold, ff_cold and ff_hot, from `make results` (doc/results.rst) and
+the whole `signoff run signoff/elkhorn.toml` of CI, which agree. The extracted column
+simulates the drawn core's Magic extraction (parallel fingers merged, strap resistance from
+the drawn shapes added) with the blocks around the core (input networks, inductor model,
+IF buffer, control logic) as schematics; signoff's own table calls such a row "met on the
+schematic" because those blocks have no layout. The schematic column uses the core's
+schematic with the codes found on the extracted core, so its centres sit about 4% higher.
+The model column is the Python model with its parameters from the block decks on the
+extracted core at the same corner (model bench).
 
-| Row | Limit | Extracted, worst (corner) | Schematic, worst | Run |
-|-----|-------|---------------------------|------------------|-----|
-| Conversion gain A | at least 5 dB | 7.56 dB (ss_hot) | 8.89 dB (ff_hot) | conv |
-| Conversion gain B | at least 0 dB | 3.32 dB (ss_hot) | 4.52 dB (ss_hot) | conv |
-| IF centre A | 170 to 230 MHz | 190.1 to 212.8 MHz | 197.3 to 223.4 MHz | ac |
-| IF centre B | 127.5 to 172.5 MHz | 141.8 to 159.6 MHz | 145.7 to 165.4 MHz | ac |
-| IF bandwidth A, held | 37.5 to 62.5 MHz | 42.0 to 49.6 MHz | 42.5 to 51.2 MHz | ac |
-| IF bandwidth B, held | 37.5 to 62.5 MHz | 41.0 to 48.8 MHz | 41.2 to 49.8 MHz | ac |
-| IF bandwidth A, conversion | 37.5 to 62.5 MHz | 43.1 to 51.4 MHz | 43.7 to 53.0 MHz | conv |
-| IF bandwidth B, conversion | 37.5 to 62.5 MHz | 41.3 to 51.6 MHz | 41.6 to 53.4 MHz | conv |
-| Input 1-dB compression | at least -14 dBm | -13.18 dBm (ss_cold) | -13.62 dBm (ss_cold) | p1db |
-| LO-to-IF isolation, 30 samples | at least 40 dB | 61.4 dB (tt, sample 22) | 66.7 dB (tt) | iso |
-| SSB noise figure A, estimate | at most 16 dB | 11.6 dB (tt) | 11.6 dB (tt) | noise |
-| SSB noise figure B, estimate | at most 16 dB | 12.4 dB (tt) | 12.3 dB (tt) | noise |
-| Power at 1.8 V | at most 35 mW | 31.1 mW (tt) | 31.1 mW (tt) | power |
-| Whole circuit with its logic, margin | at least 0 dB | 2.58 dB (ss_hot) | 3.90 dB (ff_hot) | main |
-| Start-up after a 20 us ramp | 0.95 to 1.05 | 1.000 (every corner) | 1.000 (every corner) | startup |
-| Bandwidth match (stretch) | at most 10% | 5.6% (ss_hot) | 6.6% (ss_hot) | ac |
-| Model conversion gain | within 1 dB | not built | not built | model |
-| IIP3 on the model (stretch) | at least -5 dBm | not built | not built | model |
+| Row | Limit | Extracted, worst (corner) | Schematic, worst | Model, worst | Run |
+|-----|-------|---------------------------|------------------|--------------|-----|
+| Conversion gain A | at least 5 dB | 7.56 dB (ss_hot) | 8.89 dB (ff_hot) | 7.54 dB (ss_hot) | conv, model |
+| Conversion gain B | at least 0 dB | 3.32 dB (ss_hot) | 4.52 dB (ss_hot) | 3.30 dB (ss_hot) | conv, model |
+| IF centre A | 170 to 230 MHz | 190.1 to 212.8 MHz | 197.3 to 223.4 MHz | 190.2 to 212.8 MHz | ac, model |
+| IF centre B | 127.5 to 172.5 MHz | 141.8 to 159.6 MHz | 145.7 to 165.4 MHz | 141.8 to 159.6 MHz | ac, model |
+| IF bandwidth A, held | 37.5 to 62.5 MHz | 42.0 to 49.6 MHz | 42.5 to 51.2 MHz | | ac |
+| IF bandwidth B, held | 37.5 to 62.5 MHz | 41.0 to 48.8 MHz | 41.2 to 49.8 MHz | | ac |
+| IF bandwidth A, conversion | 37.5 to 62.5 MHz | 43.1 to 51.4 MHz | 43.7 to 53.0 MHz | 43.8 to 51.4 MHz | conv, model |
+| IF bandwidth B, conversion | 37.5 to 62.5 MHz | 41.3 to 51.6 MHz | 41.6 to 53.4 MHz | 41.9 to 50.1 MHz | conv, model |
+| Input 1-dB compression | at least -14 dBm | -13.18 dBm (ss_cold) | -13.62 dBm (ss_cold) | -13.77 dBm (ss_cold) | p1db, model |
+| LO-to-IF isolation, 30 samples | at least 40 dB | 61.4 dB (tt, sample 22) | 66.7 dB (tt) | | iso |
+| SSB noise figure A, estimate | at most 16 dB | 11.6 dB (tt) | 11.6 dB (tt) | 11.6 dB (tt) | noise, model |
+| SSB noise figure B, estimate | at most 16 dB | 12.4 dB (tt) | 12.3 dB (tt) | 12.4 dB (tt) | noise, model |
+| Power at 1.8 V | at most 35 mW | 31.1 mW (tt) | 31.1 mW (tt) | | power |
+| Whole circuit with its logic, margin | at least 0 dB | 2.58 dB (ss_hot) | 3.90 dB (ff_hot) | | main |
+| Start-up after a 20 us ramp | 0.95 to 1.05 | 1.000 (every corner) | 1.000 (every corner) | | startup |
+| Model against transistors, conversion gain | within 1 dB | 0.029 dB (tt) | 0.024 dB (ss_hot) | | model |
+| IIP3 on the model (stretch) | at least -5 dBm | | | -4.44 dBm (ss_cold) | model |
+| Bandwidth match (stretch) | at most 10% | 5.6% (ss_hot) | 6.6% (ss_hot) | | ac |
+
+The model row compares the model on each view's block decks with that view's transistor
+conversion at the same corner. The noise figure is an estimate from .noise with the quad
+held switched, raised by 3.92 dB for switching and 3.01 dB for the image, and the model
+takes the same estimate. The model's compression comes from a two-tone staircase of the
+conversion with the tank nodes held, and lies within 0.71 dB of the p1db bench's figure
+(below it at four corners, 0.15 dB above it at ff_hot).
 
 The project's own rows hold as well on the extracted core: the strap resistance is
 0.188 ohm a side (at most 0.2), the C-bank Ron times C 49.7 ps at ss_hot (at most 50), an
@@ -67,9 +74,9 @@ keeps 0.81 of its resistance with the quad balanced (at least 0.8), and the code
 within 2 mV of the supply during the ramp. `make crossings` (doc/crossings.rst) runs the
 short benches at eight more crossings of the specification's ranges; the conversion
 bandwidth stays within 39.0 MHz to 53.6 MHz and the conversion gain at or above 6.88 dB (A)
-and 2.47 dB (B) there. The noise figure is an estimate from .noise with the quad held
-switched, raised by 3.92 dB for switching and 3.01 dB for the image. Per-corner figures
-are in the datasheet (doc/datasheet.rst). Rows not met and parts not built are listed in
+and 2.47 dB (B) there, with the model within 0.03 dB of the transistors. The IF buffer keeps a gain of 0.85 to 0.87 into 1 pF and a -3 dB
+frequency of 2.03 GHz or more (ifbuf bench, extracted core, project rows of at least 0.75
+and 2 GHz). Per-corner figures are in the datasheet (doc/datasheet.rst). Rows not met and parts not built are listed in
 signoff/pending, which CI prints.
 
 ## 2. Commands
@@ -102,8 +109,10 @@ clone with an empty HOME and 8 cores, the build, the tests and both sign-off run
 signoff/elkhorn.toml in SIGNOFF OPEN, with only pending items open.
 
 Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
-crossings and writes doc/crossings.rst, `make results` writes the schematic and extracted
-figures at the five corners to doc/results.rst, `make budget` writes the error budget
+crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
+model figures at the five corners to doc/results.rst (33 minutes on 8 cores), `make curves`
+runs the model at the five corners and writes its compression and gain curves
+(doc/model_curves.rst and two plots), `make budget` writes the error budget
 (doc/error_budget.rst), `make codes` repeats the code search on the extracted core and
 writes ip/codes.spice and rtl/elkhorn_codes.svh, `make layout-plot` and `make ac-plot` draw
 the datasheet's pictures, and `make logic` and `make flow` run the control logic's bench and
@@ -118,8 +127,8 @@ its stock OpenROAD flow.
 | rtl/ | elkhorn_ctrl and its generated code table |
 | tb/ | the control logic's self-checking bench and reset test |
 | benches/ | ngspice decks of the sign-off benches |
-| elkhorn/ | raw-file reader, measurements and the benches' post-processing |
-| scripts/ | error budget, code search, finger merge, crossings, results, logic bench, flow, plots |
+| elkhorn/ | raw-file reader, measurements, the benches' post-processing and the model |
+| scripts/ | error budget, code search, finger merge, crossings, results, model curves, logic bench, flow, plots |
 | signoff/ | both sign-off configurations, the locked limits, the pending list |
 | crossings/ | the configuration of the crossings, which CI does not run |
 | tests/ | pytest tests, test cases and planted faults |
