@@ -206,3 +206,17 @@ extraction found the inputs shorted to VSS. The legs now sit at a fixed 6.33 um 
 their straps keep their span whatever the legs' width. The drawn core and its extraction
 are unchanged (the merged netlists compare equal), and the faulted copy extracts and
 matches.
+
+21. The model stopped on the faulted core
+-----------------------------------------
+
+The first clean-clone CI run with the degeneration fault ended in SIGNOFF FAIL: on the
+faulted core (1.04 kohm legs) the model bench exited at three corners, because the held G
+never fell by 1 dB within 1.8 V below the supply and, at ss_hot, the two-tone fundamental
+did not compress between -25 and -19 dBm. signoff counts a row that gives no value as not
+caught. The headroom is now given as the sweep's last drop with a note, the third-order
+term keeps the sign that the fundamental shows, and the compression curve holds the gain
+at its least value and the output at its peak, so an expansive fit gives no compression
+up to the top level, which the model reports with a note. On the faulted copy the model
+then reads -10.47 dB (tt) to -25.25 dB (ss_hot) for setting A, and stays within 0.054 dB
+of the transistors.

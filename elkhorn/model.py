@@ -84,24 +84,28 @@ def pair_compression(amplitude, g1, g3, g5):
     """Fundamental of i = g1 v + g3 v^3 + g5 v^5 over g1 times the drive, for a
     single tone of the given gate amplitude.
 
-    The fitted polynomial is trusted only while it compresses: past the peak
-    of its output (g5 < 0) the output is held, and past the least gain
-    (g5 > 0) the gain is held, so the gain never rises with the drive."""
-    def gain(drive):
-        return 1 + 3 / 4 * g3 / g1 * drive ** 2 + 5 / 8 * g5 / g1 * drive ** 4
-
+    The fitted polynomial is trusted only while it compresses: the gain is
+    held at its least value so far, so it never rises with the drive, and the
+    output is held at its peak so far, so it never falls."""
     if amplitude <= 0:
         return 1.0
-    if g5 > 0:
-        least = math.sqrt(-3 / 5 * g3 / g5)
-        return gain(min(amplitude, least))
-    # output peak: g1 + 9/4 g3 a^2 + 25/8 g5 a^4 = 0
-    squares = [root.real for root in np.roots([25 / 8 * g5, 9 / 4 * g3, g1])
-               if abs(root.imag) < 1e-12 and root.real > 0] if g5 else [-4 / 9 * g1 / g3]
-    peak = math.sqrt(min(squares))
-    if amplitude > peak:
-        return gain(peak) * peak / amplitude
-    return gain(amplitude)
+    # the gain 1 + c2 u + c4 u^2, in u = v^2
+    c2, c4 = 3 / 4 * g3 / g1, 5 / 8 * g5 / g1
+
+    def least(square):
+        found = [1.0, 1 + c2 * square + c4 * square ** 2]
+        if c4 > 0 and 0 < -c2 / (2 * c4) < square:
+            turn = -c2 / (2 * c4)
+            found.append(1 + c2 * turn + c4 * turn ** 2)
+        return min(found)
+
+    # the output v (1 + c2 u + c4 u^2) peaks where 1 + 3 c2 u + 5 c4 u^2 = 0
+    square = amplitude ** 2
+    outputs = [amplitude * least(square)]
+    for root in np.roots([5 * c4, 3 * c2, 1.0]):
+        if abs(root.imag) < 1e-12 and 0 < root.real < square:
+            outputs.append(math.sqrt(root.real) * least(root.real))
+    return max(outputs) / amplitude
 
 
 def clamp_compression(amplitude, limit):

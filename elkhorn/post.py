@@ -234,8 +234,14 @@ def gm_figures(folder):
     drops = GM_HEADROOM_STEP * np.arange(len(gains))
     loss = gains[0] - np.asarray(gains)
     over = np.nonzero(loss >= 1)[0]
-    if len(plots) < 2 or not over.size:
-        raise MeasureError(f"G does not fall by 1 dB within {drops[-1]:.2f} V below the supply")
+    if len(plots) < 2:
+        raise MeasureError("gm_headroom.raw holds fewer than two steps")
+    if not over.size:
+        # a bound: the clamp then sits lower than it is, which overstates compression
+        print(f"note: gm: G does not fall by 1 dB within {drops[-1]:.2f} V below the supply; "
+              "the headroom is given as that drop", file=sys.stderr)
+        figures["headroom_v"] = float(drops[-1])
+        return figures
     index = over[0]
     share = (1 - loss[index - 1]) / (loss[index] - loss[index - 1])
     figures["headroom_v"] = drops[index - 1] + share * GM_HEADROOM_STEP
@@ -248,9 +254,8 @@ def third_order(time, gates, drain, windows=TWO_TONE_WINDOWS):
 
     For i = g1 v + g3 v^3 + g5 v^5 and two tones of A each, the fundamental is
     g1 A + 9/4 g3 A^3 + 25/4 g5 A^5 and the product at 2 f1 - f2 is
-    3/4 g3 A^3 + 25/8 g5 A^5. The fundamentals must compress, so g3 is
-    negative; g5 takes the sign that the IM3 slope shows. The tones convert
-    with the LO, so the currents are read at the IF."""
+    3/4 g3 A^3 + 25/8 g5 A^5. The tones convert with the LO, so the currents
+    are read at the IF."""
     low, high = (hz - LO_HZ for hz in TWO_TONES_HZ)
     figures, drives, wanted, third = {}, [], [], []
     for step, window in enumerate(windows):
@@ -262,21 +267,22 @@ def third_order(time, gates, drain, windows=TWO_TONE_WINDOWS):
             raise MeasureError("no fundamental or no third-order product in the two-tone run")
         figures[f"im3_{step}_dbc"] = 20 * math.log10(third[-1] / wanted[-1])
         figures[f"drive_{step}_mv"] = drives[-1] * 1e3
-    if wanted[1] / drives[1] >= wanted[0] / drives[0]:
-        raise MeasureError("the two-tone run shows no compressive third-order term: the fundamental does not compress")
+    # g3 takes the sign of the fundamental's change, g5 the sign that the IM3
+    # slope shows relative to it
+    sign3 = -1.0 if wanted[1] / drives[1] < wanted[0] / drives[0] else 1.0
     slope = 20 * math.log10(third[1] / third[0]) / (20 * math.log10(drives[1] / drives[0]))
-    sign = 1.0 if slope >= 3 else -1.0
-    rows = [[0.75 * drive ** 3, sign * 25 / 8 * drive ** 5] for drive in drives]
+    sign5 = 1.0 if slope >= 3 else -1.0
+    rows = [[0.75 * drive ** 3, sign5 * 25 / 8 * drive ** 5] for drive in drives]
     g3, g5 = np.linalg.solve(rows, third)
-    g3, g5 = -g3, -sign * g5
+    g3, g5 = sign3 * g3, sign3 * sign5 * g5
     g1 = (wanted[0] - 9 / 4 * g3 * drives[0] ** 3 - 25 / 4 * g5 * drives[0] ** 5) / drives[0]
-    if g3 >= 0 or g1 <= 0:
-        raise MeasureError("the two-tone run shows no compressive third-order term")
+    if g1 <= 0 or g3 == 0:
+        raise MeasureError("the two-tone run gives no usable first- and third-order terms")
     figures["g1_ms"] = g1 * 1e3
     figures["g3_ma_per_v3"] = g3 * 1e3
     figures["g5_ma_per_v5"] = g5 * 1e3
     figures["im3_slope"] = slope
-    figures["ip3_gate_v"] = math.sqrt(4 / 3 * g1 / -g3)
+    figures["ip3_gate_v"] = math.sqrt(4 / 3 * g1 / abs(g3))
     return figures
 
 

@@ -71,6 +71,10 @@ def test_pair_gain_never_rises_with_an_expansive_fifth_order():
     assert gains[-1] == pytest.approx(1 - 3 / 4 * 4 / 3 * 0.16 + 5 / 8 * 5 * 0.16 ** 2)
 
 
+def test_pair_never_compresses_while_expansive():
+    assert model.pair_compression(0.5, 1.0, 4 / 3, 0.0) == 1.0
+
+
 def test_clamp_compression_of_a_sine_clipped_at_half_its_peak():
     assert model.clamp_compression(0.3, 0.4) == 1.0
     assert model.clamp_compression(2.0, 1.0) == pytest.approx(0.609, abs=1e-3)
@@ -174,7 +178,7 @@ def test_tank_impedance_from_the_test_current(tmp_path):
     assert figures["z_b_125_ohm"] == pytest.approx(62.5, rel=1e-3)
 
 
-def gm_raws(tmp_path, g1):
+def gm_raws(tmp_path, g1, falls=True):
     freq = np.array(post.CONV_TONES_HZ)
     gates = 0.9 + 0j * freq
     write_raw(tmp_path / "gm_ac.raw", "AC Analysis",
@@ -183,7 +187,7 @@ def gm_raws(tmp_path, g1):
                0.5 / 0.95 + 0 * gates, -0.5 / 0.95 + 0 * gates])
     blobs = []
     for step in range(19):
-        gain = g1 * (1 if step < 10 else 0.5)
+        gain = g1 * (1 if step < 10 or not falls else 0.5)
         one = write_raw(tmp_path / "one.raw", "AC Analysis", ["frequency", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)"],
                         [np.array([2.2e9 + 0j]), np.array([gain / 2 + 0j]), np.array([-gain / 2 + 0j]),
                          np.array([0.5 + 0j]), np.array([-0.5 + 0j])])
@@ -199,6 +203,12 @@ def test_gm_figures(tmp_path):
     assert figures["h_src_200"] == pytest.approx(0.95, rel=1e-6)
     # G halves between 0.9 and 1.0 V below the supply; 1 dB is 16% of the way
     assert figures["headroom_v"] == pytest.approx(0.9 + 0.1 * 1 / 6.021, abs=1e-3)
+
+
+def test_gm_headroom_beyond_the_sweep_is_a_noted_bound(tmp_path, capsys):
+    gm_raws(tmp_path, 0.033, falls=False)
+    assert post.gm_figures(tmp_path)["headroom_v"] == pytest.approx(1.8)
+    assert "does not fall by 1 dB" in capsys.readouterr().err
 
 
 def test_gm_fails_on_a_missing_raw_file(tmp_path):
@@ -232,9 +242,9 @@ def test_third_order_recovers_the_polynomial():
     assert figures["im3_slope"] > 3
 
 
-def test_third_order_rejects_an_expansive_pair():
-    with pytest.raises(MeasureError, match="compressive"):
-        post.third_order(*two_tone(0.033, 0.11, 0.0))
+def test_third_order_keeps_the_sign_of_an_expansive_pair():
+    figures = post.third_order(*two_tone(0.033, 0.11, 0.0))
+    assert figures["g3_ma_per_v3"] == pytest.approx(2 / math.pi * 110, rel=2e-2)
 
 
 def test_ifbuf_gain_and_bandwidth(tmp_path):
