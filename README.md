@@ -105,8 +105,10 @@ are run by:
 
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
 clone with an empty HOME and 8 cores, the build, the tests and both sign-off runs took
-611 s and 668 s of wall time in two runs (about 57 CPU-minutes each); signoff/elkhorn_core.toml ends in SIGNOFF PASS and
-signoff/elkhorn.toml in SIGNOFF OPEN, with only pending items open.
+1,096 s of wall time (about 79 CPU-minutes), of which the five planted faults took 497 s.
+Both signoff/elkhorn_core.toml and signoff/elkhorn.toml end in SIGNOFF PASS; signoff/pending
+holds only the project's listed crossing miss and three PDK findings, which signoff does
+not judge.
 
 Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
 crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
