@@ -245,6 +245,15 @@ def run_deck(name, folder, header, netlist):
     return {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
 
 
+def printed(config, corner):
+    """{figure: value as printed} of the last model run of one configuration at
+    one corner, or {} where there is none."""
+    log = ROOT / "build" / "signoff" / f"{config}.sim.model" / "spec" / "model" / corner / "command.log"
+    if not log.exists():
+        return {}
+    return {match[1]: match[2] for match in map(FIGURE.match, log.read_text().splitlines()) if match}
+
+
 BLOCK_PREFIXES = ("tank_lo", "switching", "ifbuf", "noise", "gm")
 
 

@@ -9,6 +9,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from elkhorn import model  # noqa: E402
+
 CONFIG = "crossings/elkhorn_crossings.toml"
 LIMITS = "signoff/elkhorn.limits.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
@@ -67,11 +70,7 @@ def run(bench, names):
     # a command bench prints more figures than the summary line holds
     if bench == "model":
         for name in names:
-            log = ROOT / "build" / "signoff" / f"elkhorn_crossings.sim.{bench}" / "spec" / bench / name / "command.log"
-            for line in log.read_text().splitlines() if log.exists() else []:
-                match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-                if match:
-                    figures.setdefault(name, {})[match[1]] = match[2]
+            figures.setdefault(name, {}).update(model.printed("elkhorn_crossings", name))
     if not figures:
         sys.stderr.write(result.stdout + result.stderr)
         raise SystemExit(f"crossings: {bench} printed no figures (exit {result.returncode})")

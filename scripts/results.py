@@ -13,6 +13,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from elkhorn import model  # noqa: E402
+
 CONFIG = "signoff/elkhorn.toml"
 LIMITS = ROOT / "signoff" / "elkhorn.limits.toml"
 OUTPUT = ROOT / "doc" / "results.rst"
@@ -65,11 +68,7 @@ def run(bench, corners, schematic):
     # a command bench prints more figures than the summary line holds
     if bench == "model":
         for corner in corners:
-            log = ROOT / "build" / "signoff" / f"elkhorn.sim.{bench}" / "spec" / bench / corner / "command.log"
-            for line in log.read_text().splitlines() if log.exists() else []:
-                match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-                if match:
-                    figures[(corner, match[1])] = match[2]
+            figures.update(((corner, name), value) for name, value in model.printed("elkhorn", corner).items())
     if not figures:
         sys.stderr.write(done.stdout + done.stderr)
         raise SystemExit(f"results: {bench} printed no figures")
