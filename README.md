@@ -105,7 +105,8 @@ are run by:
 
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
 clone with an empty HOME and 8 cores, the build, the tests and both sign-off runs took
-1,096 s of wall time (about 79 CPU-minutes), of which the five planted faults took 497 s.
+1,096 s and 1,064 s of wall time in two runs (about 79 CPU-minutes each), of which the five
+planted faults took 497 s and 481 s.
 Both signoff/elkhorn_core.toml and signoff/elkhorn.toml end in SIGNOFF PASS; signoff/pending
 holds only the project's listed crossing miss and three PDK findings, which signoff does
 not judge.
