@@ -128,8 +128,10 @@ quad's headroom, the drop below the supply at which the held G falls 1 dB; it li
 The model bench (``signoff sim signoff/elkhorn.toml model``) runs the block decks below
 through signoff's header and netlist at the corner that it is given, evaluates the model
 and runs one transistor conversion (the conv deck) at that corner. Its figure
-``cg_error_db`` is the larger of the two settings' differences. The following table gives
-the block decks and what each measures.
+``cg_error_db`` is the larger of the two settings' differences. The gm and switching decks
+measure a current, so the tank nodes are held at VDD through ammeters instead of loaded by
+the tank; the tank's own load is measured by tank_lo. The following table gives the block
+decks and what each measures.
 
 ========= ================================================================ =============
 Deck      Method                                                           Parameters
@@ -149,8 +151,8 @@ The model's figures are in the first table of section 5 (``make results``, model
 the extracted core). Its conversion gain lies within 0.03 dB of the transistors' at every
 corner (row model_cg, at most 1 dB), its fitted inductance is 40.0 nH to 40.1 nH against
 the 40 nH model, and its P1dB lies within 0.71 dB of the p1db bench's, below it at four
-corners and 0.15 dB above it at ff_hot. IIP3 on the model is -4.4 dBm at
-ss_cold and -0.8 dBm at ff_hot (stretch row iip3, at least -5 dBm). With every degeneration
+corners and 0.15 dB above it at ff_hot. IIP3 on the model is -4.4 dBm at ss_cold and
+-0.8 dBm at ff_hot (stretch row iip3, at least -5 dBm). With every degeneration
 leg at 1.04 kohm instead of 104 ohm (fault degeneration_legs), the transistors' gain A at
 tt falls from 10.58 dB to -10.41 dB (conv, extracted) and the model's from 10.55 dB to
 -10.47 dB (model bench at tt on the faulted copy's extraction, outside CI). CI runs the
@@ -172,9 +174,9 @@ five tones of the same run as dots. Its tables are in doc/model_curves.rst.
 benches on the extracted core at the five corners and at the eight crossings of ss devices
 with low R and C and ff devices with high R and C, at both supply ends and both
 temperature ends. Its generated report is doc/crossings.rst, with every row judged at
-every crossing and the misses listed. The only miss is the project's tank_balanced_a row at the four
-crossings of ss devices with low R and C (0.73 to 0.74 against 0.8), listed in
-signoff/pending. There the conversion bandwidth stays within its limits, and the model
+every crossing and the misses listed. The only miss is the project's tank_balanced_a row
+at the four crossings of ss devices with low R and C (0.73 to 0.74 against 0.8), listed
+in signoff/pending. There the conversion bandwidth stays within its limits, and the model
 stays within 0.03 dB of the transistors' conversion gain at every crossing.
 
 8. Layout
@@ -215,10 +217,12 @@ core, plotted by ``scripts/plot_ac.py``.
 10. Design review
 -----------------
 
-The plan, the first circuit, the repair and the model were each read by reviewers who had
-no part in them, and every finding is kept in doc/design_review.rst with the run that
-covers it (R1 to R25, S1, S2). Ten findings blocked a row or a required part. The
-following table gives them with their fix in short.
+The plan was read by reviewers who had no part in it (R1 to R10, and S1 and S2 from a
+second reading). R11 to R20 came from runs at the crossings and from a reading of the
+repair plan, and R21 to R25 from the model's block decks and the degeneration fault; no
+separate reviewer read the model. doc/design_review.rst keeps every finding with the run
+that covers it. Ten findings blocked a row or a required part. The following table gives
+them with their fix in short.
 
 ==== ======================================================= ================================
 Case Failing case                                            Fix and cover

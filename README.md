@@ -74,9 +74,10 @@ keeps 0.81 of its resistance with the quad balanced (at least 0.8), and the code
 within 2 mV of the supply during the ramp. `make crossings` (doc/crossings.rst) runs the
 short benches at eight more crossings of the specification's ranges; the conversion
 bandwidth stays within 39.0 MHz to 53.6 MHz and the conversion gain at or above 6.88 dB (A)
-and 2.47 dB (B) there, with the model within 0.03 dB of the transistors. The IF buffer keeps a gain of 0.85 to 0.87 into 1 pF and a -3 dB
-frequency of 2.03 GHz or more (ifbuf bench, extracted core, project rows of at least 0.75
-and 2 GHz). Per-corner figures are in the datasheet (doc/datasheet.rst). Rows not met and parts not built are listed in
+and 2.47 dB (B) there, with the model within 0.03 dB of the transistors. The IF buffer
+keeps a gain of 0.85 to 0.87 into 1 pF and a -3 dB frequency of 2.03 GHz or more (ifbuf
+bench, extracted core, project rows of at least 0.75 and 2 GHz). Per-corner figures are in
+the datasheet (doc/datasheet.rst). Rows not met and parts not built are listed in
 signoff/pending, which CI prints.
 
 ## 2. Commands
@@ -106,8 +107,7 @@ are run by:
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
 clone with an empty HOME and 8 cores, the build, the tests and both sign-off runs took
 1,096 s and 1,064 s of wall time in two runs (about 79 CPU-minutes each), of which the five
-planted faults took 497 s and 481 s.
-Both signoff/elkhorn_core.toml and signoff/elkhorn.toml end in SIGNOFF PASS; signoff/pending
+planted faults took 497 s and 481 s. Both signoff/elkhorn_core.toml and signoff/elkhorn.toml end in SIGNOFF PASS; signoff/pending
 holds only the project's listed crossing miss and three PDK findings, which signoff does
 not judge.
 
