@@ -4,3 +4,5 @@ localparam logic [5:0] C_CODE_A = 6'd27;
 localparam logic [4:0] R_CODE_A = 5'd4;
 localparam logic [5:0] C_CODE_B = 6'd52;
 localparam logic [4:0] R_CODE_B = 5'd10;
+localparam logic [5:0] C_CODE_C = 6'd16;
+localparam logic [4:0] R_CODE_C = 5'd2;

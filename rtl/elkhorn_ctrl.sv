@@ -10,7 +10,8 @@ module elkhorn_ctrl (
     input  logic [1:0] SETTING,
     output logic       SETTING_ERROR,
     output logic [5:0] C_CODE,
-    output logic [4:0] R_CODE
+    output logic [4:0] R_CODE,
+    output logic       GAIN_LOW
 );
 
   `include "elkhorn_codes.svh"
@@ -67,17 +68,26 @@ module elkhorn_ctrl (
     if (!reset_core_n) begin
       C_CODE        <= C_CODE_A;
       R_CODE        <= R_CODE_A;
+      GAIN_LOW      <= 1'b0;
       SETTING_ERROR <= 1'b0;
     end else if (setting_agree) begin
       case (setting_sync)
         2'd0: begin
           C_CODE        <= C_CODE_A;
           R_CODE        <= R_CODE_A;
+          GAIN_LOW      <= 1'b0;
           SETTING_ERROR <= 1'b0;
         end
         2'd1: begin
           C_CODE        <= C_CODE_B;
           R_CODE        <= R_CODE_B;
+          GAIN_LOW      <= 1'b0;
+          SETTING_ERROR <= 1'b0;
+        end
+        2'd2: begin
+          C_CODE        <= C_CODE_C;
+          R_CODE        <= R_CODE_C;
+          GAIN_LOW      <= 1'b1;
           SETTING_ERROR <= 1'b0;
         end
         default: SETTING_ERROR <= 1'b1;

@@ -14,6 +14,7 @@ module elkhorn_ctrl_reset_tb;
   wire        setting_error;
   wire  [5:0] c_code;
   wire  [4:0] r_code;
+  wire        gain_low;
 
   elkhorn_ctrl dut (
       .CLK          (clock),
@@ -21,7 +22,8 @@ module elkhorn_ctrl_reset_tb;
       .SETTING      (setting),
       .SETTING_ERROR(setting_error),
       .C_CODE       (c_code),
-      .R_CODE       (r_code)
+      .R_CODE       (r_code),
+      .GAIN_LOW     (gain_low)
   );
 
   always #(CLOCK_PERIOD / 2) clock = ~clock;
@@ -30,8 +32,8 @@ module elkhorn_ctrl_reset_tb;
   int samples = 0;
 
   task automatic count_unknowns();
-    logic [11:0] outputs;
-    outputs = {setting_error, c_code, r_code};
+    logic [12:0] outputs;
+    outputs = {setting_error, c_code, r_code, gain_low};
     samples++;
     foreach (outputs[index]) if ($isunknown(outputs[index])) reset_unknowns++;
   endtask
