@@ -1,6 +1,6 @@
-ac: IF response with the quad held switched, settings A and B
+ac: IF response with the quad held switched, settings A, B and C
 * ----------------------------------------------------------------------------
-* ac.sp    held IF response, settings A and B
+* ac.sp    held IF response, settings A, B and C
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/mixer.inc
 .include $ROOT/benches/codes.inc
@@ -20,4 +20,7 @@ write ac_a.raw v(ifp) v(ifn) v(rfp) v(rfn)
 alter vsel dc = 1
 ac lin 351 50meg 400meg
 write ac_b.raw v(ifp) v(ifn) v(rfp) v(rfn)
+alter vsel dc = 2
+ac lin 351 50meg 400meg
+write ac_c.raw v(ifp) v(ifn) v(rfp) v(rfn)
 .endc

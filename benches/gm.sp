@@ -1,4 +1,4 @@
-gm: transconductor G, input transfer and headroom, quad held switched
+gm: transconductor G in A and C, input transfer and headroom, quad held switched
 * ----------------------------------------------------------------------------
 * gm.sp    transconductor G and headroom, quad held
 * ----------------------------------------------------------------------------
@@ -14,7 +14,7 @@ Vsel   sel  0  0
 Xrfin  rfp rfn rfg_p rfg_n vb_rf 0                 elkhorn_rfin
 Xloin  lop lon log_p log_n vb_lo 0                 elkhorn_loin
 Xcore  vdd 0 outp outn rfg_p rfg_n log_p log_n vb_rf vb_lo nb
-+      c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0            elkhorn_core
++      c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 gain_low   elkhorn_core
 
 * quad held switched, tank nodes held
 Rlop   lop  0  50
@@ -33,9 +33,13 @@ Rrfn   rfb  rfn  50
 .control
 save vsp#branch vsn#branch v(rfg_p) v(rfg_n) v(rfp) v(rfn) v(rfa) v(rfb)
 
-* G at the RF tones of both settings
+* G at the RF tones of A and B, then of C with its segment open
 ac lin 5 2.125g 2.225g
 write gm_ac.raw vsp#branch vsn#branch v(rfg_p) v(rfg_n) v(rfp) v(rfn) v(rfa) v(rfb)
+alter vsel dc = 2
+ac lin 5 2.2g 2.3g
+write gm_ac_c.raw vsp#branch vsn#branch v(rfg_p) v(rfg_n) v(rfp) v(rfn) v(rfa) v(rfb)
+alter vsel dc = 0
 
 * headroom: G at 2.2 GHz as both tank nodes are pulled below the supply
 set appendwrite

@@ -22,5 +22,8 @@ write ifbuf_wide.raw v(ifp) v(ifn) v(xdut.outp) v(xdut.outn)
 alter vsel dc = 1
 ac lin 5 125meg 225meg
 write ifbuf_b.raw v(ifp) v(ifn) v(xdut.outp) v(xdut.outn)
+alter vsel dc = 2
+ac lin 5 200meg 300meg
+write ifbuf_c.raw v(ifp) v(ifn) v(xdut.outp) v(xdut.outn)
 .endc
 .end

@@ -1,4 +1,4 @@
-iso: LO-to-IF leakage with the LO alone, settings A and B
+iso: LO-to-IF leakage with the LO alone, settings A, B and C
 * ----------------------------------------------------------------------------
 * iso.sp    LO-to-IF leakage, LO alone
 * ----------------------------------------------------------------------------
@@ -21,4 +21,7 @@ write iso_a.raw v(ifp) v(ifn) v(lop) v(lon)
 alter vsel dc = 1
 tran 10p 80n 0 10p
 write iso_b.raw v(ifp) v(ifn) v(lop) v(lon)
+alter vsel dc = 2
+tran 10p 80n 0 10p
+write iso_c.raw v(ifp) v(ifn) v(lop) v(lon)
 .endc

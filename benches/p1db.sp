@@ -1,4 +1,4 @@
-p1db: input compression staircase, settings A and B
+p1db: input compression staircase, settings A, B and C
 * ----------------------------------------------------------------------------
 * p1db.sp    input compression staircase
 * ----------------------------------------------------------------------------
@@ -17,9 +17,10 @@ Vamp   amp  0  pwl(
 + 460n 112.335m 529n 112.335m 530n 126.042m 599n 126.042m 600n 141.421m 669n 141.421m
 + 670n 158.677m 739n 158.677m 740n 178.039m 809n 178.039m)
 
-* RF: 2.2 GHz in A, 2.15 GHz in B
-Brfa   rfa  0  V=v(amp)*((1-v(sel))*sin(2*pi*2.2e9*time)+v(sel)*sin(2*pi*2.15e9*time))
-Brfb   rfb  0  V=-v(amp)*((1-v(sel))*sin(2*pi*2.2e9*time)+v(sel)*sin(2*pi*2.15e9*time))
+* RF: 2.2 GHz in A, 2.15 GHz in B, 2.25 GHz in C, set in GHz by v(rf_ghz)
+Vrfghz rf_ghz 0  2.2
+Brfa   rfa  0  V=v(amp)*sin(2*pi*1e9*v(rf_ghz)*time)
+Brfb   rfb  0  V=-v(amp)*sin(2*pi*1e9*v(rf_ghz)*time)
 
 * Each setting starts from its own operating point, because an off C-bank
 * plate takes microseconds to return to mid-rail after a code change.
@@ -28,6 +29,11 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
 tran 10p 810n 0 10p
 write p1db_a.raw v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
 alter vsel dc = 1
+alter vrfghz dc = 2.15
 tran 10p 810n 0 10p
 write p1db_b.raw v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
+alter vsel dc = 2
+alter vrfghz dc = 2.25
+tran 10p 810n 0 10p
+write p1db_c.raw v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
 .endc

@@ -15,7 +15,7 @@ elkhorn_core start-up after a 20 us supply ramp from zero
 Xrfin  rfp rfn rfgp rfgn vbrf 0                     elkhorn_rfin
 Xloin  lop lon logp logn vblo 0                     elkhorn_loin
 Xcore  VDD GROUND tankp tankn rfgp rfgn logp logn vbrf vblo nb
-+      0 0 0 0 0 0 0 0 0 0 0                        elkhorn_core
++      0 0 0 0 0 0 0 0 0 0 0 0                      elkhorn_core
 Rrfp   rfp  0  50
 Rrfn   rfn  0  50
 Rlop   lop  0  50

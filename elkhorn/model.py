@@ -7,7 +7,7 @@ from the figures of its block decks at one corner.
 Run as signoff's command bench `model`: it runs the block decks and one
 transistor conversion through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
 $SIGNOFF_DIR, evaluates the model and prints its figures, with cg_error_db the
-larger of the two settings' differences from the transistors."""
+largest of the three settings' differences from the transistors."""
 
 import math
 import os
@@ -23,10 +23,13 @@ from .measure import MeasureError, available_dbm, open_volts, rlc_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# IF centre of each setting, and the three IF tones its tank is fitted to
-SETTINGS = {"a": 200e6, "b": 150e6}
-FITTED_MHZ = {"a": (175, 200, 225), "b": (125, 150, 175)}
-TONES_MHZ = (125, 150, 175, 200, 225)
+# IF centre of each setting, the three IF tones its tank is fitted to, and the
+# five tones of its block figures. C's gain step gives it block figures of its
+# own, which carry a prefix.
+SETTINGS = {"a": 200e6, "b": 150e6, "c": 250e6}
+FITTED_MHZ = {"a": (175, 200, 225), "b": (125, 150, 175), "c": (225, 250, 275)}
+TONES_MHZ = {"a": (125, 150, 175, 200, 225), "b": (125, 150, 175, 200, 225), "c": (200, 225, 250, 275, 300)}
+PREFIX = {"a": "", "b": "", "c": post.C_PREFIX}
 SOURCE_OHMS = 100.0
 
 
@@ -140,19 +143,21 @@ class Corner:
         except KeyError:
             raise ModelError(f"the {name} deck gave no figure {figure}") from None
 
-    def tone_figure(self, name, figure, if_hz):
-        """A block figure of the five IF tones, read between them on a line and
-        held beyond them."""
-        values = [self.block(name, figure.format(mhz)) for mhz in TONES_MHZ]
-        return float(np.interp(if_hz / 1e6, TONES_MHZ, values))
+    def tone_figure(self, name, figure, if_hz, setting):
+        """A block figure of the setting's five IF tones, read between them on
+        a line and held beyond them."""
+        values = [self.block(name, figure.format(mhz)) for mhz in TONES_MHZ[setting]]
+        return float(np.interp(if_hz / 1e6, TONES_MHZ[setting], values))
 
     def at(self, setting, if_hz):
         """(G, h_in, eta, z_tank, h_buf) at one IF."""
-        g = self.tone_figure("gm", "g_{}_ms", if_hz) / 1e3
-        h_in = self.tone_figure("gm", "h_in_{}", if_hz)
-        eta = switching_efficiency(self.tone_figure("switching", "g_conv_{}_ms", if_hz) / 1e3, g, h_in)
+        prefix = PREFIX[setting]
+        g = self.tone_figure("gm", prefix + "g_{}_ms", if_hz, setting) / 1e3
+        h_in = self.tone_figure("gm", prefix + "h_in_{}", if_hz, setting)
+        g_conv = self.tone_figure("switching", prefix + "g_conv_{}_ms", if_hz, setting) / 1e3
+        eta = switching_efficiency(g_conv, g, h_in)
         z_tank = tank_impedance(if_hz, *self.tank_q(setting))
-        h_buf = self.tone_figure("ifbuf", f"gain_{setting}_{{}}", if_hz)
+        h_buf = self.tone_figure("ifbuf", f"gain_{setting}_{{}}", if_hz, setting)
         return g, h_in, eta, z_tank, h_buf
 
     def tank_q(self, setting):
@@ -166,18 +171,19 @@ class Corner:
         return 20 * math.log10(self.gain(setting, if_hz))
 
     def ip3_dbm(self, setting):
-        mhz = round(SETTINGS[setting] / 1e6)
-        intercept = ip3_gate_volts(self.block("switching", "g1_ms"), self.block("switching", "g3_ma_per_v3"))
-        return ip3_dbm(intercept, self.block("gm", f"h_in_{mhz}"), self.block("gm", f"h_src_{mhz}"))
+        mhz, prefix = round(SETTINGS[setting] / 1e6), PREFIX[setting]
+        intercept = ip3_gate_volts(self.block("switching", prefix + "g1_ms"),
+                                   self.block("switching", prefix + "g3_ma_per_v3"))
+        return ip3_dbm(intercept, self.block("gm", f"{prefix}h_in_{mhz}"), self.block("gm", f"{prefix}h_src_{mhz}"))
 
     def compression_db(self, setting, power_dbm):
         """Gain change at one input level: the conversion's own curve, from the
         two-tone staircase, and the quad's headroom clipping each side of the
         tank."""
         g, h_in, eta, z_tank, _ = self.at(setting, SETTINGS[setting])
-        mhz = round(SETTINGS[setting] / 1e6)
-        gate = open_volts(power_dbm, SOURCE_OHMS) * self.block("gm", f"h_src_{mhz}") * h_in
-        terms = (self.block("switching", name) for name in ("g1_ms", "g3_ma_per_v3", "g5_ma_per_v5"))
+        mhz, prefix = round(SETTINGS[setting] / 1e6), PREFIX[setting]
+        gate = open_volts(power_dbm, SOURCE_OHMS) * self.block("gm", f"{prefix}h_src_{mhz}") * h_in
+        terms = (self.block("switching", prefix + name) for name in ("g1_ms", "g3_ma_per_v3", "g5_ma_per_v5"))
         pair = pair_compression(gate, *terms)
         side = 2 / math.pi * g * gate * pair * eta * z_tank / 2
         return 20 * math.log10(pair * clamp_compression(side, self.block("gm", "headroom_v")))
@@ -217,8 +223,8 @@ class Corner:
             found[f"nf_{setting}_db"] = self.noise_figure_db(setting)
             found[f"p1db_{setting}_dbm"] = self.p1db_dbm(setting)
             found[f"iip3_{setting}_dbm"] = self.ip3_dbm(setting)
-        found["p1db_dbm"] = min(found["p1db_a_dbm"], found["p1db_b_dbm"])
-        found["iip3_dbm"] = min(found["iip3_a_dbm"], found["iip3_b_dbm"])
+        found["p1db_dbm"] = min(found[f"p1db_{setting}_dbm"] for setting in SETTINGS)
+        found["iip3_dbm"] = min(found[f"iip3_{setting}_dbm"] for setting in SETTINGS)
         return found
 
 
@@ -277,7 +283,7 @@ def blocks_from_log(path):
 def transistor_gains(folder):
     """Conversion gain of each setting at its own tone, from the conv deck's raw files."""
     gains = {}
-    for setting, rf_hz in (("a", post.RF_A_HZ), ("b", post.RF_B_HZ)):
+    for setting, rf_hz in post.RF_HZ.items():
         plot = raw.read_one(folder / f"conv_{setting}.raw")
         gain = post.conversion_gains(plot, *post.CONV_WINDOW, (rf_hz,))[rf_hz]
         gains[setting] = 20 * math.log10(gain)

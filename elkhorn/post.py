@@ -22,15 +22,20 @@ from .measure import MeasureError, compression_point, open_volts, resonance, rlc
 # Every window is a whole number of 40 ns periods, so that all tones on the
 # 25 MHz grid land on DFT bins.
 LO_HZ = 2.0e9
-RF_A_HZ = 2.2e9
-RF_B_HZ = 2.15e9
+SETTINGS = ("a", "b", "c")
+RF_HZ = {"a": 2.2e9, "b": 2.15e9, "c": 2.25e9}
+RF_A_HZ, RF_B_HZ, RF_C_HZ = RF_HZ["a"], RF_HZ["b"], RF_HZ["c"]
+# A and B share one set of five tones; C's set sits 75 MHz higher
 CONV_TONES_HZ = (2.125e9, 2.15e9, 2.175e9, 2.2e9, 2.225e9)
+CONV_TONES_C_HZ = tuple(hz + 75e6 for hz in CONV_TONES_HZ)
+SETTING_TONES_HZ = {"a": CONV_TONES_HZ, "b": CONV_TONES_HZ, "c": CONV_TONES_C_HZ}
+FITTED_HZ = {"a": CONV_TONES_HZ[2:], "b": CONV_TONES_HZ[:3], "c": CONV_TONES_C_HZ[1:4]}
 CONV_WINDOW = (40e-9, 120e-9)
 P1DB_LEVELS_DBM = (-40,) + tuple(range(-17, -7))
 P1DB_WINDOWS = ((60e-9, 100e-9),) + tuple((139e-9 + 70e-9 * step, 179e-9 + 70e-9 * step) for step in range(10))
 ISO_WINDOW = (40e-9, 80e-9)
-MAIN_WINDOWS = {"a": (1200e-9, 1280e-9), "b": (1480e-9, 1560e-9)}
-CG_LIMITS_DB = {"a": 5.0, "b": 0.0}
+MAIN_WINDOWS = {"a": (1200e-9, 1280e-9), "b": (1480e-9, 1560e-9), "c": (1780e-9, 1860e-9)}
+CG_LIMITS_DB = {"a": 5.0, "b": 0.0, "c": 5.0}
 RAMP_END = 1000e-9
 
 
@@ -47,7 +52,7 @@ def _differential(plot, positive, negative):
 # ----------------------------------------------------------------------------
 def ac(folder):
     widths = {}
-    for setting in ("a", "b"):
+    for setting in SETTINGS:
         plot = raw.read_one(folder / f"ac_{setting}.raw")
         freq = np.real(plot["frequency"])
         gain = _differential(plot, "ifp", "ifn") / _differential(plot, "rfp", "rfn")
@@ -57,6 +62,8 @@ def ac(folder):
         _print(f"bw_{setting}_mhz", width / 1e6)
         _print(f"held_gain_{setting}_db", 20 * math.log10(top))
     _print("bw_match_pct", 100 * abs(widths["a"] - widths["b"]) / ((widths["a"] + widths["b"]) / 2))
+    spread = max(widths.values()) - min(widths.values())
+    _print("bw_match3_pct", 100 * spread / (sum(widths.values()) / len(widths)))
 
 
 # ----------------------------------------------------------------------------
@@ -78,10 +85,11 @@ def conversion_gains(plot, start, stop, tones):
 
 
 def conv(folder):
-    for setting, main_hz, fitted in (("a", RF_A_HZ, CONV_TONES_HZ[2:]), ("b", RF_B_HZ, CONV_TONES_HZ[:3])):
+    for setting in SETTINGS:
+        fitted = FITTED_HZ[setting]
         plot = raw.read_one(folder / f"conv_{setting}.raw")
-        gains = conversion_gains(plot, *CONV_WINDOW, CONV_TONES_HZ)
-        _print(f"cg_{setting}_db", 20 * math.log10(gains[main_hz]))
+        gains = conversion_gains(plot, *CONV_WINDOW, SETTING_TONES_HZ[setting])
+        _print(f"cg_{setting}_db", 20 * math.log10(gains[RF_HZ[setting]]))
         centre, width, _ = rlc_fit([hz - LO_HZ for hz in fitted], [gains[hz] for hz in fitted])
         _print(f"centre_{setting}_mhz", centre / 1e6)
         _print(f"bw_{setting}_mhz", width / 1e6)
@@ -92,7 +100,7 @@ def conv(folder):
 # ----------------------------------------------------------------------------
 def p1db(folder):
     points, peaks = [], []
-    for setting, rf_hz in (("a", RF_A_HZ), ("b", RF_B_HZ)):
+    for setting, rf_hz in RF_HZ.items():
         plot = raw.read_one(folder / f"p1db_{setting}.raw")
         time = np.real(plot["time"])
         rf = _differential(plot, "rfp", "rfn")
@@ -107,6 +115,7 @@ def p1db(folder):
                 vdd = float(np.median(np.real(plot["v(vdd)"])[inside]))
                 tank = np.maximum(np.real(plot["v(xdut.outp)"]), np.real(plot["v(xdut.outn)"]))[inside]
                 peaks.append(float(np.max(tank)) - vdd)
+                _print(f"tank_peak_{setting}_v", peaks[-1])
         point, reached = compression_point(P1DB_LEVELS_DBM[1:], gains[1:], gains[0])
         if not reached:
             print(f"note: setting {setting.upper()} did not compress by 1 dB up to {point:g} dBm; the top level is given")
@@ -122,7 +131,7 @@ def p1db(folder):
 # ----------------------------------------------------------------------------
 def iso(folder):
     isolations = []
-    for setting in ("a", "b"):
+    for setting in SETTINGS:
         plot = raw.read_one(folder / f"iso_{setting}.raw")
         time = np.real(plot["time"])
         lo = _differential(plot, "lop", "lon")
@@ -142,7 +151,7 @@ def committed_codes(path):
     """{setting: (C code, R code)} from the generated ip/codes.spice."""
     text = Path(path).read_text()
     codes = {}
-    for setting in ("a", "b"):
+    for setting in SETTINGS:
         found = [re.search(rf"\bcode_{bank}_{setting}\s*=\s*(\d+)", text) for bank in ("c", "r")]
         if not all(found):
             raise MeasureError(f"{path} lacks the codes of setting {setting.upper()}")
@@ -150,29 +159,33 @@ def committed_codes(path):
     return codes
 
 
-def pin_code(plot, bank, bits, start, stop):
-    """The code on the pins, each bit read at mid-supply over the window."""
+def pin_level(plot, pin, start, stop):
+    """One logic pin, read at mid-supply over the window."""
     time = np.real(plot["time"])
     inside = (time >= start) & (time <= stop)
-    supply = np.real(plot["v(vdd)"])[inside]
-    code = 0
-    for bit in range(bits):
-        level = np.real(plot[f"v({bank}{bit})"])[inside] / supply
-        if np.any((level > 0.1) & (level < 0.9)):
-            raise MeasureError(f"pin {bank}{bit} is neither low nor high in the window from {start:g} s")
-        code |= int(level[0] > 0.5) << bit
-    return code
+    level = np.real(plot[f"v({pin})"])[inside] / np.real(plot["v(vdd)"])[inside]
+    if np.any((level > 0.1) & (level < 0.9)):
+        raise MeasureError(f"pin {pin} is neither low nor high in the window from {start:g} s")
+    return int(level[0] > 0.5)
+
+
+def pin_code(plot, bank, bits, start, stop):
+    """The code on the pins, each bit read at mid-supply over the window."""
+    return sum(pin_level(plot, f"{bank}{bit}", start, stop) << bit for bit in range(bits))
 
 
 def main_bench(folder, codes_file=Path(__file__).resolve().parent.parent / "ip" / "codes.spice"):
     plot = raw.read_one(folder / "main.raw")
     expected = committed_codes(codes_file)
     margins = []
-    for setting, rf_hz in (("a", RF_A_HZ), ("b", RF_B_HZ)):
+    for setting, rf_hz in RF_HZ.items():
         held = (pin_code(plot, "c", 6, *MAIN_WINDOWS[setting]), pin_code(plot, "r", 5, *MAIN_WINDOWS[setting]))
         if held != expected[setting]:
             raise MeasureError(f"the logic put codes C {held[0]} R {held[1]} on the banks in setting "
                                f"{setting.upper()}, not the committed C {expected[setting][0]} R {expected[setting][1]}")
+        gain_low = pin_level(plot, "gain_low", *MAIN_WINDOWS[setting])
+        if gain_low != (setting == "c"):
+            raise MeasureError(f"the logic put GAIN_LOW {gain_low} on the transconductor in setting {setting.upper()}")
         gain = conversion_gains(plot, *MAIN_WINDOWS[setting], (rf_hz,))[rf_hz]
         gain_db = 20 * math.log10(gain)
         _print(f"cg_{setting}_db", gain_db)
@@ -183,7 +196,7 @@ def main_bench(folder, codes_file=Path(__file__).resolve().parent.parent / "ip" 
     # 90 mV over its supply for a moment as it starts to fall.
     ramp = np.real(plot["time"]) <= RAMP_END
     supply = np.real(plot["v(vdd)"])[ramp]
-    pins = [f"v({bank}{bit})" for bank, bits in (("c", 6), ("r", 5)) for bit in range(bits)]
+    pins = [f"v({bank}{bit})" for bank, bits in (("c", 6), ("r", 5)) for bit in range(bits)] + ["v(gain_low)"]
     _print("pin_over_supply_v", max(float(np.max(np.real(plot[pin])[ramp] - supply)) for pin in pins))
 
 
@@ -193,9 +206,12 @@ def main_bench(folder, codes_file=Path(__file__).resolve().parent.parent / "ip" 
 # The block figures are returned as dictionaries, so that the model can take
 # them directly; run as a bench's post, they are printed.
 TWO_TONES_HZ = (2.175e9, 2.2e9)
+TWO_TONES_C_HZ = tuple(hz + 75e6 for hz in TWO_TONES_HZ)
 TWO_TONE_WINDOWS = ((40e-9, 80e-9), (120e-9, 160e-9))
 GM_HEADROOM_STEP = 0.1
-IF_TONES_HZ = tuple(hz - LO_HZ for hz in CONV_TONES_HZ)
+IF_TONES_HZ = tuple(sorted({hz - LO_HZ for hz in CONV_TONES_HZ + CONV_TONES_C_HZ}))
+# Block figures of setting C, whose gain step changes G, carry this prefix.
+C_PREFIX = "c_"
 # The held tank nodes carry the sum products (RF + LO near 4.1 GHz) unfiltered,
 # and 32 points a period of 125 MHz would fold 4.125 GHz onto it, so IF tones
 # are read at about 8 ps a point.
@@ -206,24 +222,34 @@ def _branch(plot, source):
     return plot[f"i({source})"] if f"i({source})" in plot else plot[f"{source}#branch"]
 
 
-def gm_figures(folder):
-    """G and input transfer at the RF tones, and the headroom of the held quad."""
+def _gm_tones(path, tones, prefix=""):
+    """G, input transfer and source transfer at each RF tone of one AC run."""
     figures = {}
-    plot = raw.read_one(folder / "gm_ac.raw")
+    plot = raw.read_one(path)
     freq = np.real(plot["frequency"])
     drain = _branch(plot, "vsp") - _branch(plot, "vsn")
     gates = _differential(plot, "rfg_p", "rfg_n")
     pins = _differential(plot, "rfp", "rfn")
     source = _differential(plot, "rfa", "rfb")
     for index, rf_hz in enumerate(freq):
-        if not any(abs(rf_hz - hz) < 1e3 for hz in CONV_TONES_HZ):
-            raise MeasureError(f"gm_ac.raw has {rf_hz:g} Hz, not a conversion tone")
+        if not any(abs(rf_hz - hz) < 1e3 for hz in tones):
+            raise MeasureError(f"{path.name} has {rf_hz:g} Hz, not a conversion tone")
         key = round((rf_hz - LO_HZ) / 1e6)
-        figures[f"g_{key}_ms"] = abs(drain[index] / gates[index]) * 1e3
-        figures[f"h_in_{key}"] = abs(gates[index] / pins[index])
-        figures[f"h_src_{key}"] = abs(pins[index] / source[index])
-    if len(freq) != len(CONV_TONES_HZ):
-        raise MeasureError(f"gm_ac.raw holds {len(freq)} frequencies, not {len(CONV_TONES_HZ)}")
+        figures[f"{prefix}g_{key}_ms"] = abs(drain[index] / gates[index]) * 1e3
+        figures[f"{prefix}h_in_{key}"] = abs(gates[index] / pins[index])
+        figures[f"{prefix}h_src_{key}"] = abs(pins[index] / source[index])
+    if len(freq) != len(tones):
+        raise MeasureError(f"{path.name} holds {len(freq)} frequencies, not {len(tones)}")
+    return figures
+
+
+def gm_figures(folder):
+    """G and input transfer at the RF tones, in A and B and in C with its gain
+    step, and the headroom of the held quad."""
+    figures = _gm_tones(folder / "gm_ac.raw", CONV_TONES_HZ)
+    figures.update(_gm_tones(folder / "gm_ac_c.raw", CONV_TONES_C_HZ, C_PREFIX))
+    # both runs have a tone at 2.2 GHz
+    figures["step_db"] = 20 * math.log10(figures["g_200_ms"] / figures[f"{C_PREFIX}g_200_ms"])
 
     # headroom: the drop below the supply where G has fallen by 1 dB
     plots = raw.read(folder / "gm_headroom.raw")
@@ -248,7 +274,7 @@ def gm_figures(folder):
     return figures
 
 
-def third_order(time, gates, drain, windows=TWO_TONE_WINDOWS):
+def third_order(time, gates, drain, windows=TWO_TONE_WINDOWS, tones=TWO_TONES_HZ):
     """g1, g3, g5 of the IF drain current against the gate voltage, and the
     IM3 figures, from a two-tone staircase of two levels.
 
@@ -256,10 +282,10 @@ def third_order(time, gates, drain, windows=TWO_TONE_WINDOWS):
     g1 A + 9/4 g3 A^3 + 25/4 g5 A^5 and the product at 2 f1 - f2 is
     3/4 g3 A^3 + 25/8 g5 A^5. The tones convert with the LO, so the currents
     are read at the IF."""
-    low, high = (hz - LO_HZ for hz in TWO_TONES_HZ)
+    low, high = (hz - LO_HZ for hz in tones)
     figures, drives, wanted, third = {}, [], [], []
     for step, window in enumerate(windows):
-        drives.append(np.mean([tone(time, gates, hz, *window)[0] for hz in TWO_TONES_HZ]))
+        drives.append(np.mean([tone(time, gates, hz, *window)[0] for hz in tones]))
         wanted.append(np.mean([tone(time, drain, hz, *window, samples_per_period=IF_POINTS)[0] for hz in (low, high)]))
         third.append(np.mean([tone(time, drain, 2 * low - high, *window, samples_per_period=IF_POINTS)[0],
                               tone(time, drain, 2 * high - low, *window, samples_per_period=IF_POINTS)[0]]))
@@ -289,22 +315,26 @@ def third_order(time, gates, drain, windows=TWO_TONE_WINDOWS):
 def switching_figures(folder):
     """Conversion transconductance, IF current at the held tank nodes over the
     RF voltage at the pins, for each conversion tone, and the third-order
-    term of the conversion from the two-tone staircase."""
-    plot = raw.read_one(folder / "switching.raw")
-    time = np.real(plot["time"])
-    drain = np.real(_branch(plot, "vsp") - _branch(plot, "vsn"))
-    pins = np.real(_differential(plot, "rfp", "rfn"))
+    term of the conversion from the two-tone staircase; in A and B, and in C
+    with its gain step."""
     figures = {}
-    for rf_hz in CONV_TONES_HZ:
-        rf_amp, _ = tone(time, pins, rf_hz, *CONV_WINDOW)
-        if_amp, _ = tone(time, drain, rf_hz - LO_HZ, *CONV_WINDOW, samples_per_period=IF_POINTS)
-        if rf_amp <= 0:
-            raise MeasureError(f"no RF tone at {rf_hz:g} Hz on the input pins")
-        figures[f"g_conv_{round((rf_hz - LO_HZ) / 1e6)}_ms"] = if_amp / rf_amp * 1e3
+    for suffix, prefix, tones, pair in (("", "", CONV_TONES_HZ, TWO_TONES_HZ),
+                                         ("_c", C_PREFIX, CONV_TONES_C_HZ, TWO_TONES_C_HZ)):
+        plot = raw.read_one(folder / f"switching{suffix}.raw")
+        time = np.real(plot["time"])
+        drain = np.real(_branch(plot, "vsp") - _branch(plot, "vsn"))
+        pins = np.real(_differential(plot, "rfp", "rfn"))
+        for rf_hz in tones:
+            rf_amp, _ = tone(time, pins, rf_hz, *CONV_WINDOW)
+            if_amp, _ = tone(time, drain, rf_hz - LO_HZ, *CONV_WINDOW, samples_per_period=IF_POINTS)
+            if rf_amp <= 0:
+                raise MeasureError(f"no RF tone at {rf_hz:g} Hz on the input pins")
+            figures[f"{prefix}g_conv_{round((rf_hz - LO_HZ) / 1e6)}_ms"] = if_amp / rf_amp * 1e3
 
-    plot = raw.read_one(folder / "switching_two.raw")
-    figures.update(third_order(np.real(plot["time"]), np.real(_differential(plot, "rfg_p", "rfg_n")),
-                               np.real(_branch(plot, "vsp") - _branch(plot, "vsn"))))
+        plot = raw.read_one(folder / f"switching_two{suffix}.raw")
+        third = third_order(np.real(plot["time"]), np.real(_differential(plot, "rfg_p", "rfg_n")),
+                            np.real(_branch(plot, "vsp") - _branch(plot, "vsn")), tones=pair)
+        figures.update({prefix + name: value for name, value in third.items()})
     return figures
 
 
@@ -314,7 +344,7 @@ TANK_TEST_AMPS = 20e-6
 def tank_lo_figures(folder):
     """Tank impedance per side at each IF tone with the LO running."""
     figures = {}
-    for setting in ("a", "b"):
+    for setting in SETTINGS:
         plot = raw.read_one(folder / f"tank_lo_{setting}.raw")
         time = np.real(plot["time"])
         tank = np.real(_differential(plot, "xdut.outp", "xdut.outn"))
@@ -328,7 +358,7 @@ def tank_lo_figures(folder):
 def ifbuf_figures(folder):
     """Buffer gain, IF out over tank, at the IF tones and its -3 dB frequency."""
     figures = {}
-    for setting in ("a", "b"):
+    for setting in SETTINGS:
         plot = raw.read_one(folder / f"ifbuf_{setting}.raw")
         freq = np.real(plot["frequency"])
         ratio = np.abs(_differential(plot, "ifp", "ifn") / _differential(plot, "xdut.outp", "xdut.outn"))
@@ -336,6 +366,7 @@ def ifbuf_figures(folder):
             figures[f"gain_{setting}_{round(if_hz / 1e6)}"] = float(ratio[index])
     figures["gain_a"] = figures["gain_a_200"]
     figures["gain_b"] = figures["gain_b_150"]
+    figures["gain_c"] = figures["gain_c_250"]
     plot = raw.read_one(folder / "ifbuf_wide.raw")
     freq = np.real(plot["frequency"])
     ratio = np.abs(_differential(plot, "ifp", "ifn") / _differential(plot, "xdut.outp", "xdut.outn"))

@@ -15,11 +15,14 @@ from elkhorn import model  # noqa: E402
 CONFIG = "crossings/elkhorn_crossings.toml"
 LIMITS = "signoff/elkhorn.limits.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
-BENCHES = ["ac", "conv", "tank", "cbank", "startup", "power", "ifbuf", "model"]
+BENCHES = ["ac", "conv", "p1db", "gm", "tank", "cbank", "startup", "power", "ifbuf", "model"]
 # the model prints every block figure; its table keeps these
-KEYS = {"ifbuf": ["gain_a", "gain_b", "bw_ghz"],
-        "model": ["cg_a_db", "transistor_cg_a_db", "cg_b_db", "transistor_cg_b_db", "cg_error_db", "p1db_dbm",
-                  "iip3_dbm"]}
+KEYS = {"ifbuf": ["gain_a", "gain_b", "gain_c", "bw_ghz"],
+        "gm": ["g_200_ms", "c_g_200_ms", "step_db"],
+        "p1db": ["p1db_a_dbm", "p1db_b_dbm", "p1db_c_dbm", "tank_peak_a_v", "tank_peak_b_v", "tank_peak_c_v",
+                 "p1db_dbm", "tank_peak_v"],
+        "model": ["cg_a_db", "transistor_cg_a_db", "cg_b_db", "transistor_cg_b_db", "cg_c_db", "transistor_cg_c_db",
+                  "cg_error_db", "p1db_dbm", "iip3_dbm"]}
 
 FIGURE = re.compile(r"^(\w+) (\w+)(?: [\w ]+)?: (.*)$")
 VIEW = re.compile(r"^Not a sign-off\. (.*?); runs in")

@@ -20,19 +20,22 @@ CONFIG = "signoff/elkhorn.toml"
 LIMITS = ROOT / "signoff" / "elkhorn.limits.toml"
 OUTPUT = ROOT / "doc" / "results.rst"
 FIGURES = {
-    "ac": ["centre_a_mhz", "bw_a_mhz", "centre_b_mhz", "bw_b_mhz", "held_gain_a_db", "bw_match_pct"],
-    "conv": ["cg_a_db", "bw_a_mhz", "cg_b_db", "bw_b_mhz"],
-    "p1db": ["p1db_dbm", "tank_peak_v"],
-    "noise": ["nf_a_db", "nf_b_db"],
+    "ac": ["centre_a_mhz", "bw_a_mhz", "centre_b_mhz", "bw_b_mhz", "centre_c_mhz", "bw_c_mhz", "held_gain_a_db",
+           "held_gain_b_db", "held_gain_c_db", "bw_match_pct", "bw_match3_pct"],
+    "conv": ["cg_a_db", "bw_a_mhz", "cg_b_db", "bw_b_mhz", "cg_c_db", "centre_c_mhz", "bw_c_mhz"],
+    "p1db": ["p1db_a_dbm", "p1db_b_dbm", "p1db_c_dbm", "p1db_dbm", "tank_peak_a_v", "tank_peak_c_v", "tank_peak_v"],
+    "noise": ["nf_a_db", "nf_b_db", "nf_c_db"],
+    "gm": ["g_200_ms", "c_g_200_ms", "step_db"],
     "power": ["power_mw"],
     "iso": ["lo_if_db"],
     "startup": ["tail_ratio"],
     "tank": ["bal_ratio_a", "cm_dip_v"],
     "cbank": ["ronc_ps", "off_recovery_us"],
     "main": ["margin_db", "pin_over_supply_v"],
-    "ifbuf": ["gain_a", "gain_b", "bw_ghz"],
-    "model": ["cg_a_db", "cg_b_db", "cg_error_db", "centre_a_mhz", "bw_a_mhz", "centre_b_mhz", "bw_b_mhz",
-              "p1db_dbm", "iip3_dbm", "nf_a_db", "nf_b_db", "l_a_nh", "c_a_pf", "c_b_pf", "eta_a", "eta_b"],
+    "ifbuf": ["gain_a", "gain_b", "gain_c", "bw_ghz"],
+    "model": ["cg_a_db", "cg_b_db", "cg_c_db", "cg_error_db", "centre_a_mhz", "bw_a_mhz", "centre_b_mhz", "bw_b_mhz",
+              "centre_c_mhz", "bw_c_mhz", "p1db_dbm", "p1db_c_dbm", "iip3_dbm", "iip3_c_dbm", "nf_a_db", "nf_b_db",
+              "nf_c_db", "l_a_nh", "c_a_pf", "c_b_pf", "c_c_pf", "eta_a", "eta_b", "eta_c"],
 }
 # Electrical characteristics: (label, limit, transistor bench and figure, model figure or None)
 SUMMARY = [
@@ -44,10 +47,17 @@ SUMMARY = [
     ("Bandwidth B, held (MHz)", "37.5 to 62.5", ("ac", "bw_b_mhz"), None),
     ("Bandwidth A, conversion (MHz)", "37.5 to 62.5", ("conv", "bw_a_mhz"), "bw_a_mhz"),
     ("Bandwidth B, conversion (MHz)", "37.5 to 62.5", ("conv", "bw_b_mhz"), "bw_b_mhz"),
-    ("Input P1dB (dBm)", "-14 min", ("p1db", "p1db_dbm"), "p1db_dbm"),
+    ("Conversion gain C (dB)", "5 min", ("conv", "cg_c_db"), "cg_c_db"),
+    ("Centre C, held (MHz)", "212.5 to 287.5", ("ac", "centre_c_mhz"), "centre_c_mhz"),
+    ("Bandwidth C, held (MHz)", "37.5 to 62.5", ("ac", "bw_c_mhz"), None),
+    ("Bandwidth C, conversion (MHz)", "37.5 to 62.5", ("conv", "bw_c_mhz"), "bw_c_mhz"),
+    ("Input P1dB, all settings (dBm)", "-14 min", ("p1db", "p1db_dbm"), "p1db_dbm"),
+    ("Input P1dB C (dBm)", "-14 min", ("p1db", "p1db_c_dbm"), "p1db_c_dbm"),
+    ("Tank peak at -14 dBm (V)", "0.45 max", ("p1db", "tank_peak_v"), None),
     ("IIP3 (dBm)", "-5 min, stretch", None, "iip3_dbm"),
     ("SSB NF estimate A (dB)", "16 max at tt", ("noise", "nf_a_db"), "nf_a_db"),
     ("SSB NF estimate B (dB)", "16 max at tt", ("noise", "nf_b_db"), "nf_b_db"),
+    ("SSB NF estimate C (dB)", "16 max at tt", ("noise", "nf_c_db"), "nf_c_db"),
     ("Power (mW)", "35 max at tt", ("power", "power_mw"), None),
     ("LO-to-IF isolation (dB)", "40 min at tt", ("iso", "lo_if_db"), None),
 ]

@@ -23,14 +23,18 @@ sys.path.insert(0, str(ROOT))
 from elkhorn import raw  # noqa: E402
 from elkhorn.measure import MeasureError, resonance  # noqa: E402
 
-SETTINGS = {"a": 200e6, "b": 150e6}
-# The switching quad widens the conversion bandwidth about 5% over the held
-# figure at tt, and the crossings spread it from -12% to +22% about tt. A held
-# 44 MHz gives about 46 MHz of conversion bandwidth, centred in that spread.
-BANDWIDTH = 44e6
+# IF centre and held bandwidth target of each setting. The switching quad
+# widens the conversion bandwidth about 5% over the held figure at tt, and the
+# crossings spread A and B from -12% to +22% about tt, so 44 MHz held sits in
+# the middle. C's fixed losses leave its R steps short at the fast, high R and
+# C, cold crossing, so its own spread puts its target at 46.5 MHz.
+SETTINGS = {"a": (200e6, 44e6), "b": (150e6, 44e6), "c": (250e6, 46.5e6)}
+GAIN_LOW = {"c"}
 CENTRE_TOLERANCE = 0.03
 BANDWIDTH_TOLERANCE = 0.10
-MAX_RUNS = 24
+# two shared coarse runs, then three C candidates, two coarse R runs and three
+# R candidates a setting
+MAX_RUNS = 26
 CELLS = ["elkhorn_rfin", "elkhorn_loin", "elkhorn_ifbuf", "elkhorn_ind"]
 # the drawn core, extracted and with its fingers merged (make layout)
 CORE = ROOT / "build" / "layout" / "elkhorn_core_merged.spice"
@@ -59,21 +63,22 @@ class Runner:
             self.vdd = 1.8
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
-    def __call__(self, c_code, r_code):
-        key = (c_code, r_code)
+    def __call__(self, c_code, r_code, gain_low=0):
+        key = (c_code, r_code, gain_low)
         if key in self.results:
             return self.results[key]
         if len(self.results) >= MAX_RUNS:
             raise SearchError(f"the search needed more than {MAX_RUNS} AC runs")
-        name = f"ac_c{c_code}_r{r_code}"
+        name = f"ac_c{c_code}_r{r_code}_g{gain_low}"
         bits = [f"Vc{bit} c{bit} 0 {self.vdd * (c_code >> bit & 1)}" for bit in range(6)]
         bits += [f"Vr{bit} r{bit} 0 {self.vdd * (r_code >> bit & 1)}" for bit in range(5)]
+        bits += [f"Vgl gain_low 0 {self.vdd * gain_low}"]
         deck = "\n".join([
-            f"search run C {c_code} R {r_code}",
+            f"search run C {c_code} R {r_code} GAIN_LOW {gain_low}",
             self.header,
             f'.include "{ROOT}/ip/elkhorn_core.spice"',
             f'.include "{ROOT}/ip/elkhorn_mixer.spice"',
-            "Xdut vdd 0 rfp rfn lop lon ifp ifn c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 elkhorn_mixer",
+            "Xdut vdd 0 rfp rfn lop lon ifp ifn c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 gain_low elkhorn_mixer",
             "Cifp ifp 0 1p", "Cifn ifn 0 1p",
             f"Vdd vdd 0 {self.vdd}",
             *bits,
@@ -97,8 +102,8 @@ class Runner:
 # ----------------------------------------------------------------------------
 # search
 # ----------------------------------------------------------------------------
-def best(run, candidates, target, index):
-    return min(candidates, key=lambda codes: abs(run(*codes)[index] - target))
+def best(run, candidates, target, index, gain_low):
+    return min(candidates, key=lambda codes: abs(run(*codes, gain_low)[index] - target))
 
 
 def search(run):
@@ -106,19 +111,20 @@ def search(run):
     low, high = run(16, 8)[0], run(48, 8)[0]
     slope = (high ** -2 - low ** -2) / 32
     codes = {}
-    for setting, centre in SETTINGS.items():
+    for setting, (centre, bandwidth) in SETTINGS.items():
+        gain_low = int(setting in GAIN_LOW)
         guess = round(16 + (centre ** -2 - low ** -2) / slope)
         guess = min(max(guess, 1), 62)
-        c_code = best(run, [(code, 8) for code in (guess - 1, guess, guess + 1)], centre, 0)[0]
+        c_code = best(run, [(code, 8) for code in (guess - 1, guess, guess + 1)], centre, 0, gain_low)[0]
 
         # coarse R: bandwidth is linear in the R code
-        narrow, wide = run(c_code, 0)[1], run(c_code, 16)[1]
-        guess = round((BANDWIDTH - narrow) / ((wide - narrow) / 16))
+        narrow, wide = run(c_code, 0, gain_low)[1], run(c_code, 16, gain_low)[1]
+        guess = round((bandwidth - narrow) / ((wide - narrow) / 16))
         guess = min(max(guess, 1), 30)
-        r_code = best(run, [(c_code, code) for code in (guess - 1, guess, guess + 1)], BANDWIDTH, 1)[1]
+        r_code = best(run, [(c_code, code) for code in (guess - 1, guess, guess + 1)], bandwidth, 1, gain_low)[1]
 
-        found_centre, found_width = run(c_code, r_code)
-        if abs(found_centre / centre - 1) > CENTRE_TOLERANCE or abs(found_width / BANDWIDTH - 1) > BANDWIDTH_TOLERANCE:
+        found_centre, found_width = run(c_code, r_code, gain_low)
+        if abs(found_centre / centre - 1) > CENTRE_TOLERANCE or abs(found_width / bandwidth - 1) > BANDWIDTH_TOLERANCE:
             raise SearchError(f"setting {setting.upper()}: best codes C {c_code} R {r_code} give "
                               f"{found_centre / 1e6:.1f} MHz and {found_width / 1e6:.1f} MHz, outside the targets")
         codes[setting] = (c_code, r_code, found_centre, found_width)
@@ -131,7 +137,7 @@ def search(run):
 def committed():
     text = (ROOT / "ip/codes.spice").read_text()
     found = {}
-    for name in ("code_c_a", "code_r_a", "code_c_b", "code_r_b"):
+    for name in (f"code_{bank}_{setting}" for setting in SETTINGS for bank in ("c", "r")):
         match = re.search(rf"\b{name}\s*=\s*(\d+)", text)
         if not match:
             raise SearchError(f"ip/codes.spice has no {name}")
@@ -141,20 +147,19 @@ def committed():
 
 def write(codes):
     spice = ["* Generated by scripts/search_codes.py (make codes); do not edit by hand.",
-             "* Fixed bank codes per setting, found at the typical corner.",
-             f".param code_c_a = {codes['a'][0]}  code_r_a = {codes['a'][1]}",
-             f".param code_c_b = {codes['b'][0]}  code_r_b = {codes['b'][1]}"]
-    for setting in ("a", "b"):
+             "* Fixed bank codes per setting, found at the typical corner."]
+    spice += [f".param code_c_{setting} = {codes[setting][0]}  code_r_{setting} = {codes[setting][1]}"
+              for setting in SETTINGS]
+    for setting in SETTINGS:
         c_code, r_code = codes[setting][:2]
         spice.append(".param " + "  ".join(f"c{setting}{bit} = {c_code >> bit & 1}" for bit in range(5, -1, -1)))
         spice.append(".param " + "  ".join(f"r{setting}{bit} = {r_code >> bit & 1}" for bit in range(4, -1, -1)))
     (ROOT / "ip/codes.spice").write_text("\n".join(spice) + "\n")
     svh = ["// Generated by scripts/search_codes.py (make codes); do not edit by hand.",
-           "// Fixed bank codes per setting, found at the typical corner.",
-           f"localparam logic [5:0] C_CODE_A = 6'd{codes['a'][0]};",
-           f"localparam logic [4:0] R_CODE_A = 5'd{codes['a'][1]};",
-           f"localparam logic [5:0] C_CODE_B = 6'd{codes['b'][0]};",
-           f"localparam logic [4:0] R_CODE_B = 5'd{codes['b'][1]};"]
+           "// Fixed bank codes per setting, found at the typical corner."]
+    for setting in SETTINGS:
+        svh += [f"localparam logic [5:0] C_CODE_{setting.upper()} = 6'd{codes[setting][0]};",
+                f"localparam logic [4:0] R_CODE_{setting.upper()} = 5'd{codes[setting][1]};"]
     (ROOT / "rtl/elkhorn_codes.svh").write_text("\n".join(svh) + "\n")
 
 
@@ -179,7 +184,8 @@ def main(argv):
     except SearchError as error:
         print(f"error: {error}")
         return 1
-    found = {"code_c_a": codes["a"][0], "code_r_a": codes["a"][1], "code_c_b": codes["b"][0], "code_r_b": codes["b"][1]}
+    found = {f"code_{bank}_{setting}": codes[setting][index]
+             for setting in SETTINGS for index, bank in enumerate(("c", "r"))}
     print(f"code_mismatches = {sum(held[name] != found[name] for name in found)}")
     return 0
 

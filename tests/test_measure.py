@@ -207,65 +207,96 @@ def test_post_ac_fails_on_missing_raw(tmp_path, capsys):
 
 def test_post_ac_figures(tmp_path, capsys):
     freq = np.linspace(50e6, 400e6, 351)
-    for setting, centre in (("a", 200e6), ("b", 150e6)):
-        out = rlc_response(freq, centre, 50e6 if setting == "a" else 45e6)
+    for setting, centre, width in (("a", 200e6, 50e6), ("b", 150e6, 45e6), ("c", 250e6, 55e6)):
+        out = rlc_response(freq, centre, width)
         write_raw(tmp_path / f"ac_{setting}.raw", "AC Analysis", ["frequency", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"],
                   [freq + 0j, out / 2 + 0j, -out / 2 + 0j, 0.5 + 0j * freq, -0.5 + 0j * freq])
     assert post.main(["post", "ac", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["centre_a_mhz"]) == pytest.approx(200, rel=2e-3)
     assert float(printed["centre_b_mhz"]) == pytest.approx(150, rel=2e-3)
+    assert float(printed["centre_c_mhz"]) == pytest.approx(250, rel=2e-3)
     assert float(printed["bw_b_mhz"]) == pytest.approx(45, rel=5e-3)
+    assert float(printed["bw_c_mhz"]) == pytest.approx(55, rel=5e-3)
     assert float(printed["bw_match_pct"]) == pytest.approx(100 * 5 / 47.5, rel=1e-2)
+    assert float(printed["bw_match3_pct"]) == pytest.approx(100 * 10 / 50, rel=1e-2)
 
 
 def test_post_conv_figures(tmp_path, capsys):
     time = np.arange(0, 121e-9, 2e-12)
-    rf = sum(np.sin(2 * math.pi * hz * time) for hz in post.CONV_TONES_HZ) * 0.01
-    for setting, centre in (("a", 200e6), ("b", 150e6)):
+    for setting, centre, peak in (("a", 200e6, 2.0), ("b", 150e6, 2.0), ("c", 250e6, 3.0)):
+        tones = post.SETTING_TONES_HZ[setting]
+        rf = sum(np.sin(2 * math.pi * hz * time) for hz in tones) * 0.01
         out = np.zeros_like(time)
-        for hz in post.CONV_TONES_HZ:
-            gain = rlc_response(np.array(hz - post.LO_HZ), centre, 50e6, peak=2.0)
+        for hz in tones:
+            gain = rlc_response(np.array(hz - post.LO_HZ), centre, 50e6, peak=peak)
             out += 0.01 * gain * np.sin(2 * math.pi * (hz - post.LO_HZ) * time)
         write_raw(tmp_path / f"conv_{setting}.raw", "Transient Analysis", ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"],
                   [time, out / 2, -out / 2, rf / 2, -rf / 2])
     assert post.main(["post", "conv", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["cg_a_db"]) == pytest.approx(20 * math.log10(2.0), abs=0.05)
+    assert float(printed["cg_c_db"]) == pytest.approx(20 * math.log10(3.0), abs=0.05)
     assert float(printed["centre_b_mhz"]) == pytest.approx(150, rel=1e-2)
+    assert float(printed["centre_c_mhz"]) == pytest.approx(250, rel=1e-2)
     assert float(printed["bw_a_mhz"]) == pytest.approx(50, rel=2e-2)
+    assert float(printed["bw_c_mhz"]) == pytest.approx(50, rel=2e-2)
 
 
-def main_raw(tmp_path, codes):
-    time = np.arange(0, 1561e-9, 5e-12)
-    rf = 0.01 * (np.sin(2 * math.pi * post.RF_A_HZ * time) + np.sin(2 * math.pi * post.RF_B_HZ * time))
-    out = 0.03 * np.sin(2 * math.pi * 200e6 * time) + 0.012 * np.sin(2 * math.pi * 150e6 * time)
+def main_raw(tmp_path, codes, gain_low_in_c=True):
+    time = np.arange(0, 1861e-9, 5e-12)
+    rf = 0.01 * sum(np.sin(2 * math.pi * post.RF_HZ[setting] * time) for setting in post.SETTINGS)
+    out = 0.03 * np.sin(2 * math.pi * 200e6 * time) + 0.012 * np.sin(2 * math.pi * 150e6 * time) \
+        + 0.02 * np.sin(2 * math.pi * 250e6 * time)
     names, vectors = ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(vdd)"], [time, out / 2, -out / 2, rf / 2, -rf / 2, 1.8 + 0 * time]
-    switch = time > 1400e-9
+    setting = np.where(time > 1700e-9, 2, np.where(time > 1400e-9, 1, 0))
     for bank, bits in (("c", 6), ("r", 5)):
         for bit in range(bits):
             index = 0 if bank == "c" else 1
-            level = np.where(switch, codes["b"][index] >> bit & 1, codes["a"][index] >> bit & 1) * 1.8
+            held = np.array([codes[key][index] >> bit & 1 for key in ("a", "b", "c")])
             names.append(f"v({bank}{bit})")
-            vectors.append(level.astype(float))
+            vectors.append((held[setting] * 1.8).astype(float))
+    names.append("v(gain_low)")
+    vectors.append(((setting == 2) == gain_low_in_c) * 1.8 * np.ones_like(time))
     return write_raw(tmp_path / "main.raw", "Transient Analysis", names, vectors)
+
+
+CODES = ".param code_c_a = 30  code_r_a = 7\n.param code_c_b = 55  code_r_b = 15\n.param code_c_c = 14  code_r_c = 2\n"
 
 
 def test_post_main_margin(tmp_path, capsys):
     codes_file = tmp_path / "codes.spice"
-    codes_file.write_text(".param code_c_a = 30  code_r_a = 7\n.param code_c_b = 55  code_r_b = 15\n")
-    main_raw(tmp_path, {"a": (30, 7), "b": (55, 15)})
+    codes_file.write_text(CODES)
+    main_raw(tmp_path, {"a": (30, 7), "b": (55, 15), "c": (14, 2)})
     post.main_bench(tmp_path, codes_file)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    # A: 30 mV over 10 mV is 9.54 dB, 4.54 dB over 5; B: 12 mV is 1.58 dB over 0
+    # A: 30 mV over 10 mV is 9.54 dB, 4.54 dB over 5; B: 12 mV is 1.58 dB over 0;
+    # C: 20 mV is 6.02 dB, 1.02 dB over 5
     assert float(printed["cg_a_db"]) == pytest.approx(9.54, abs=0.02)
     assert float(printed["cg_b_db"]) == pytest.approx(1.58, abs=0.02)
-    assert float(printed["margin_db"]) == pytest.approx(1.58, abs=0.02)
+    assert float(printed["cg_c_db"]) == pytest.approx(6.02, abs=0.02)
+    assert float(printed["margin_db"]) == pytest.approx(1.02, abs=0.02)
 
 
 def test_post_main_fails_on_wrong_codes(tmp_path):
     codes_file = tmp_path / "codes.spice"
-    codes_file.write_text(".param code_c_a = 30  code_r_a = 7\n.param code_c_b = 55  code_r_b = 15\n")
-    main_raw(tmp_path, {"a": (0, 0), "b": (0, 0)})
+    codes_file.write_text(CODES)
+    main_raw(tmp_path, {"a": (0, 0), "b": (0, 0), "c": (0, 0)})
     with pytest.raises(MeasureError):
+        post.main_bench(tmp_path, codes_file)
+
+
+def test_post_main_fails_on_gain_low_outside_c(tmp_path):
+    codes_file = tmp_path / "codes.spice"
+    codes_file.write_text(CODES)
+    main_raw(tmp_path, {"a": (30, 7), "b": (55, 15), "c": (14, 2)}, gain_low_in_c=False)
+    with pytest.raises(MeasureError, match="GAIN_LOW"):
+        post.main_bench(tmp_path, codes_file)
+
+
+def test_post_main_fails_without_setting_c(tmp_path):
+    codes_file = tmp_path / "codes.spice"
+    codes_file.write_text(".param code_c_a = 30  code_r_a = 7\n.param code_c_b = 55  code_r_b = 15\n")
+    main_raw(tmp_path, {"a": (30, 7), "b": (55, 15), "c": (14, 2)})
+    with pytest.raises(MeasureError, match="setting C"):
         post.main_bench(tmp_path, codes_file)

@@ -83,19 +83,24 @@ def test_clamp_compression_of_a_sine_clipped_at_half_its_peak():
 # ----------------------------------------------------------------------------
 # one corner from synthetic block figures
 # ----------------------------------------------------------------------------
-def synthetic_blocks(resistance=200.0, quality=4.0, g=0.036, h_in=0.95, h_src=0.95, eta=0.85, h_buf=0.8):
+def synthetic_blocks(resistance=200.0, quality=4.0, g=0.036, h_in=0.95, h_src=0.95, eta=0.85, h_buf=0.8, g_c=0.027):
+    """Block figures of an ideal mixer; setting C has its own G (its gain step)."""
     gm = {"headroom_v": 10.0}
-    switching = {"g1_ms": g * 1e3, "g3_ma_per_v3": -4 / 3 * g * 1e3, "g5_ma_per_v5": 0.0}
+    switching = {}
+    for prefix, g_pair in (("", g), ("c_", g_c)):
+        switching.update({f"{prefix}g1_ms": g_pair * 1e3, f"{prefix}g3_ma_per_v3": -4 / 3 * g_pair * 1e3,
+                          f"{prefix}g5_ma_per_v5": 0.0})
     tank, ifbuf = {}, {}
-    for mhz in (125, 150, 175, 200, 225):
-        gm[f"g_{mhz}_ms"] = g * 1e3
-        gm[f"h_in_{mhz}"] = h_in
-        gm[f"h_src_{mhz}"] = h_src
-        switching[f"g_conv_{mhz}_ms"] = 2 / math.pi * g * h_in * eta * 1e3
-        for setting, centre in (("a", 200e6), ("b", 150e6)):
+    for mhz in (125, 150, 175, 200, 225, 250, 275, 300):
+        for prefix, g_pair in (("", g), ("c_", g_c)):
+            gm[f"{prefix}g_{mhz}_ms"] = g_pair * 1e3
+            gm[f"{prefix}h_in_{mhz}"] = h_in
+            gm[f"{prefix}h_src_{mhz}"] = h_src
+            switching[f"{prefix}g_conv_{mhz}_ms"] = 2 / math.pi * g_pair * h_in * eta * 1e3
+        for setting, centre in (("a", 200e6), ("b", 150e6), ("c", 250e6)):
             tank[f"z_{setting}_{mhz}_ohm"] = model.tank_impedance(mhz * 1e6, resistance, centre, quality)
             ifbuf[f"gain_{setting}_{mhz}"] = h_buf
-    noise = {"nf_held_a": 5.0, "nf_held_b": 6.0}
+    noise = {"nf_held_a": 5.0, "nf_held_b": 6.0, "nf_held_c": 7.0}
     return {"gm": gm, "switching": switching, "tank_lo": tank, "ifbuf": ifbuf, "noise": noise}
 
 
@@ -109,6 +114,24 @@ def test_corner_recovers_tank_and_gain():
     assert figures["bw_b_mhz"] == pytest.approx(37.5, rel=1e-4)
     assert figures["eta_b"] == pytest.approx(0.85)
     assert figures["nf_b_db"] == pytest.approx(6.0 + 6.932, abs=1e-3)
+    assert figures["centre_c_mhz"] == pytest.approx(250, rel=1e-4)
+    assert figures["bw_c_mhz"] == pytest.approx(62.5, rel=1e-4)
+    assert figures["eta_c"] == pytest.approx(0.85)
+
+
+def test_corner_setting_c_takes_its_own_transconductance():
+    # the same tank in every setting, so only G sets A over C: 36 over 27 mS
+    figures = model.Corner(synthetic_blocks(g=0.036, g_c=0.027)).figures()
+    assert figures["cg_a_db"] - figures["cg_c_db"] == pytest.approx(20 * math.log10(36 / 27), abs=1e-3)
+    assert figures["iip3_c_dbm"] - figures["iip3_a_dbm"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["iip3_dbm"] == pytest.approx(min(figures[f"iip3_{s}_dbm"] for s in "abc"))
+
+
+def test_corner_names_a_missing_figure_of_setting_c():
+    blocks = synthetic_blocks()
+    del blocks["switching"]["c_g_conv_250_ms"]
+    with pytest.raises(model.ModelError, match="c_g_conv_250_ms"):
+        model.Corner(blocks).figures()
 
 
 def test_corner_gain_follows_the_tank_resistance():
@@ -159,32 +182,43 @@ def test_switching_ignores_the_folded_sum_product(tmp_path):
     drain = 2e-3 * np.sin(2 * math.pi * 125e6 * time) + 5e-3 * np.sin(2 * math.pi * 4.125e9 * time)
     write_raw(tmp_path / "switching.raw", "Transient Analysis", ["time", "i(vsp)", "i(vsn)", "v(rfp)", "v(rfn)"],
               [time, drain / 2, -drain / 2, pins / 2, -pins / 2])
+    write_raw(tmp_path / "switching_c.raw", "Transient Analysis", ["time", "i(vsp)", "i(vsn)", "v(rfp)", "v(rfn)"],
+              [time, drain / 2, -drain / 2, pins / 2, -pins / 2])
     time, gates, drain = two_tone(0.033, -0.11, -1.2)
     write_raw(tmp_path / "switching_two.raw", "Transient Analysis", ["time", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)"],
               [time, drain / 2, -drain / 2, gates / 2, -gates / 2])
+    time, gates, drain = two_tone(0.022, -0.05, -0.5, post.TWO_TONES_C_HZ)
+    write_raw(tmp_path / "switching_two_c.raw", "Transient Analysis", ["time", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)"],
+              [time, drain / 2, -drain / 2, gates / 2, -gates / 2])
     figures = post.switching_figures(tmp_path)
     assert figures["g_conv_125_ms"] == pytest.approx(200, rel=1e-3)
+    # C's five tones start at 2.2 GHz, so the 125 MHz current is no tone of it
+    assert figures["c_g_conv_200_ms"] < 1
+    assert figures["c_g1_ms"] == pytest.approx(2 / math.pi * 22, rel=2e-3)
+    assert figures["g1_ms"] == pytest.approx(2 / math.pi * 33, rel=2e-3)
 
 
 def test_tank_impedance_from_the_test_current(tmp_path):
     time = np.arange(0, 121e-9, 5e-12)
-    for setting in ("a", "b"):
+    for setting in ("a", "b", "c"):
         tank = sum(2 * post.TANK_TEST_AMPS * 100 * mhz / 200 * np.sin(2 * math.pi * mhz * 1e6 * time)
-                   for mhz in (125, 150, 175, 200, 225))
+                   for mhz in (125, 150, 175, 200, 225, 250, 275, 300))
         write_raw(tmp_path / f"tank_lo_{setting}.raw", "Transient Analysis",
                   ["time", "v(xdut.outp)", "v(xdut.outn)"], [time, tank / 2, -tank / 2])
     figures = post.tank_lo_figures(tmp_path)
     assert figures["z_a_200_ohm"] == pytest.approx(100, rel=1e-3)
     assert figures["z_b_125_ohm"] == pytest.approx(62.5, rel=1e-3)
+    assert figures["z_c_300_ohm"] == pytest.approx(150, rel=1e-3)
 
 
-def gm_raws(tmp_path, g1, falls=True):
-    freq = np.array(post.CONV_TONES_HZ)
-    gates = 0.9 + 0j * freq
-    write_raw(tmp_path / "gm_ac.raw", "AC Analysis",
-              ["frequency", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)", "v(rfp)", "v(rfn)", "v(rfa)", "v(rfb)"],
-              [freq + 0j, g1 * gates / 2, -g1 * gates / 2, gates / 2, -gates / 2, 0.5 + 0 * gates, -0.5 + 0 * gates,
-               0.5 / 0.95 + 0 * gates, -0.5 / 0.95 + 0 * gates])
+def gm_raws(tmp_path, g1, falls=True, step=2.0):
+    for name, tones, g_pair in (("gm_ac", post.CONV_TONES_HZ, g1), ("gm_ac_c", post.CONV_TONES_C_HZ, g1 / step)):
+        freq = np.array(tones)
+        gates = 0.9 + 0j * freq
+        write_raw(tmp_path / f"{name}.raw", "AC Analysis",
+                  ["frequency", "i(vsp)", "i(vsn)", "v(rfg_p)", "v(rfg_n)", "v(rfp)", "v(rfn)", "v(rfa)", "v(rfb)"],
+                  [freq + 0j, g_pair * gates / 2, -g_pair * gates / 2, gates / 2, -gates / 2, 0.5 + 0 * gates,
+                   -0.5 + 0 * gates, 0.5 / 0.95 + 0 * gates, -0.5 / 0.95 + 0 * gates])
     blobs = []
     for step in range(19):
         gain = g1 * (1 if step < 10 or not falls else 0.5)
@@ -201,6 +235,8 @@ def test_gm_figures(tmp_path):
     assert figures["g_200_ms"] == pytest.approx(33, rel=1e-6)
     assert figures["h_in_200"] == pytest.approx(0.9, rel=1e-6)
     assert figures["h_src_200"] == pytest.approx(0.95, rel=1e-6)
+    assert figures["c_g_250_ms"] == pytest.approx(16.5, rel=1e-6)
+    assert figures["step_db"] == pytest.approx(6.021, abs=1e-3)
     # G halves between 0.9 and 1.0 V below the supply; 1 dB is 16% of the way
     assert figures["headroom_v"] == pytest.approx(0.9 + 0.1 * 1 / 6.021, abs=1e-3)
 
@@ -218,18 +254,18 @@ def test_gm_fails_on_a_missing_raw_file(tmp_path):
         post.gm_figures(tmp_path)
 
 
-def two_tone(g1, g3, g5):
+def two_tone(g1, g3, g5, tones=post.TWO_TONES_HZ):
     """Gate voltage and IF drain current of an ideal switching pair: the
     polynomial of the two RF tones, times the square wave's 2/pi, at the IF."""
     time = np.arange(0, 160.5e-9, 2e-12)
     level = np.where(time < 80e-9, 0.04, 0.08)
-    low, high = (hz - post.LO_HZ for hz in post.TWO_TONES_HZ)
-    gates = level * (np.sin(2 * math.pi * post.TWO_TONES_HZ[0] * time) + np.sin(2 * math.pi * post.TWO_TONES_HZ[1] * time))
+    low, high = (hz - post.LO_HZ for hz in tones)
+    gates = level * (np.sin(2 * math.pi * tones[0] * time) + np.sin(2 * math.pi * tones[1] * time))
     # the same polynomial, evaluated on the tones moved down to the IF
     moved = level * (np.sin(2 * math.pi * low * time) + np.sin(2 * math.pi * high * time))
     drain = 2 / math.pi * (g1 * moved + g3 * moved ** 3 + g5 * moved ** 5)
     # a sum product near 4.2 GHz, which must not fold onto the IF tones
-    drain += 1e-3 * np.sin(2 * math.pi * (post.TWO_TONES_HZ[1] + post.LO_HZ) * time)
+    drain += 1e-3 * np.sin(2 * math.pi * (tones[1] + post.LO_HZ) * time)
     return time, gates, drain
 
 
@@ -248,8 +284,8 @@ def test_third_order_keeps_the_sign_of_an_expansive_pair():
 
 
 def test_ifbuf_gain_and_bandwidth(tmp_path):
-    for setting in ("a", "b"):
-        freq = np.linspace(125e6, 225e6, 5)
+    for setting, low in (("a", 125e6), ("b", 125e6), ("c", 200e6)):
+        freq = np.linspace(low, low + 100e6, 5)
         write_raw(tmp_path / f"ifbuf_{setting}.raw", "AC Analysis",
                   ["frequency", "v(ifp)", "v(ifn)", "v(xdut.outp)", "v(xdut.outn)"],
                   [freq + 0j, 0.4 + 0j * freq, -0.4 + 0j * freq, 0.5 + 0j * freq, -0.5 + 0j * freq])
@@ -259,4 +295,5 @@ def test_ifbuf_gain_and_bandwidth(tmp_path):
               [freq + 0j, response / 2, -response / 2, 0.5 + 0j * freq, -0.5 + 0j * freq])
     figures = post.ifbuf_figures(tmp_path)
     assert figures["gain_a"] == pytest.approx(0.8)
+    assert figures["gain_c"] == pytest.approx(0.8)
     assert figures["bw_ghz"] == pytest.approx(2.5, rel=2e-2)
