@@ -22,6 +22,7 @@ namespace eval core {
     variable edge          14.0
     variable stack_space    2.0
     variable channel        9.0
+    variable quad_headroom  2.99
     variable track_pitch    3.0
     variable rail_height    6.0
     variable tank_width    16.0
@@ -109,6 +110,12 @@ proc core::pin {cell name x y width {mirrored 0}} {
     return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
 }
 
+# the same for a block flipped top to bottom
+proc core::flippedpin {cell name x y height} {
+    lassign $::pin($cell,$name) layer x0 y0 x1 y1
+    return [list [expr {$x + $x0}] [expr {$y + $height - $y1}] [expr {$x + $x1}] [expr {$y + $height - $y0}]]
+}
+
 # ----------------------------------------------------------------------------
 # blocks
 # ----------------------------------------------------------------------------
@@ -141,29 +148,38 @@ namespace eval core {
     # ------------------------------------------------------------------------
     # placement
     # ------------------------------------------------------------------------
-    # centre column, bottom up: tail on the VSS strap, bleed, transconductor,
-    # the drain channel, quad
+    # Centre column: the tail on the VSS strap, and the transconductor, the
+    # drain channel and the quad hung from the C banks' top, so that the
+    # tank straps keep their width whatever the column holds. The bleed
+    # sits flipped above the R-bank code tracks, its drains facing down.
     proc centred {block} {
         variable middle
         upvar ::dimension dimension
         return [expr {$middle - [lindex $dimension($block) 0] / 2.0}]
     }
-    set x(tail)  [centred elkhorn_tail]
-    set y(tail)  $strap_height
-    set x(bleed) [centred elkhorn_bleed]
-    set y(bleed) [expr {$y(tail) + [lindex $dimension(elkhorn_tail) 1] + $stack_space}]
-    set x(gm)    [centred elkhorn_gm]
-    set y(gm)    [expr {$y(bleed) + [lindex $dimension(elkhorn_bleed) 1] + $stack_space}]
-    set gm_top   [expr {$y(gm) + [lindex $dimension(elkhorn_gm) 1]}]
-    set x(quad)  [centred elkhorn_quad]
-    set y(quad)  [expr {$gm_top + $channel}]
-    set quad_top [expr {$y(quad) + [lindex $dimension(elkhorn_quad) 1]}]
-    if {$quad_top > $bank_top - 1.0} {
-        error "the centre column ($quad_top um) does not fit beside the C banks ($bank_top um)"
+    set x(tail)   [centred elkhorn_tail]
+    set y(tail)   $strap_height
+    set tail_top  [expr {$y(tail) + [lindex $dimension(elkhorn_tail) 1]}]
+    set quad_top  [expr {$bank_top - $quad_headroom}]
+    set x(quad)   [centred elkhorn_quad]
+    set y(quad)   [expr {$quad_top - [lindex $dimension(elkhorn_quad) 1]}]
+    set gm_top    [expr {$y(quad) - $channel}]
+    set x(gm)     [centred elkhorn_gm]
+    set y(gm)     [expr {$gm_top - [lindex $dimension(elkhorn_gm) 1]}]
+    if {$y(gm) < $tail_top + $stack_space} {
+        set needed [expr {$quad_top + $tail_top + $stack_space - $y(gm)}]
+        error "the centre column ($needed um) does not fit beside the C banks ($bank_top um)"
+    }
+    set bleed_h   [lindex $dimension(elkhorn_bleed) 1]
+    set x(bleed)  [centred elkhorn_bleed]
+    set y(bleed)  [expr {$rtrack_base + 5 * $track_pitch}]
+    set bleed_top [expr {$y(bleed) + $bleed_h}]
+    if {$bleed_top + 5.0 > $rail_y - 0.5} {
+        error "the bleed ($bleed_top um) does not fit under the supply rail ($rail_y um)"
     }
 
     place elkhorn_tail   Xtail  $x(tail)  $y(tail)
-    place elkhorn_bleed  Xbleed $x(bleed) $y(bleed)
+    place elkhorn_bleed  Xbleed $x(bleed) $y(bleed) v
     place elkhorn_gm     Xgm    $x(gm)    $y(gm)
     place elkhorn_quad   Xquad  $x(quad)  $y(quad)
     place elkhorn_cbank  Xcbp   0.0 $strap_height
@@ -193,6 +209,12 @@ namespace eval core {
         upvar ::dimension dimension
         set key [string range $block 8 end]
         return [pin $block $name $x($key) $y($key) [lindex $dimension($block) 0]]
+    }
+    proc bleedpin {name} {
+        variable x
+        variable y
+        variable bleed_h
+        return [flippedpin elkhorn_bleed $name $x(bleed) $y(bleed) $bleed_h]
     }
 
     # ------------------------------------------------------------------------
@@ -315,63 +337,91 @@ namespace eval core {
     # ------------------------------------------------------------------------
     # centre column
     # ------------------------------------------------------------------------
-    # tail current: met4 over the bleed into the transconductor's tail strap
+    # the bypass switches' own straps, from the transconductor's shapes
+    foreach {side ohms} $::elkhorn_gm::bypass_ohms {
+        lappend straps bypass_$side $ohms
+    }
+
+    # Tail current: met4 straight up onto the transconductor's tail band.
+    # The band has its own met4 and cuts, so none are drawn over it here;
+    # two cut arrays on different grids would merge into long cuts.
     lassign [blockpin elkhorn_tail TAIL] tx0 ty0 tx1 ty1
     lassign [blockpin elkhorn_gm TAIL] gx0 gy0 gx1 gy1
     via m4 $tx0 $ty0 $tx1 $ty1
-    via m4 $tx0 $gy0 $tx1 $gy1
     rect m4 $tx0 $ty0 $tx1 $gy1
 
     # drain channel between the transconductor and the quad, with the bleed
-    # outputs brought up on met4 over the transconductor
+    # outputs brought down on met3 beside the quad
     set channel_low [expr {$gm_top + 1.5}]
     set channel_high [expr {$gm_top + 7.5}]
     foreach net {DP DN} {
         lassign [blockpin elkhorn_gm $net] gx0 gy0 gx1 gy1
         lassign [blockpin elkhorn_quad $net] qx0 qy0 qx1 qy1
-        lassign [blockpin elkhorn_bleed $net] bx0 by0 bx1 by1
+        lassign [bleedpin $net] bx0 by0 bx1 by1
         set left [expr {min($gx0, $qx0, $bx0)}]
         set right [expr {max($gx1, $qx1, $bx1)}]
         rect m3 $left $channel_low $right $channel_high
         rect m3 $gx0 $gy1 $gx1 $channel_low
         rect m3 $qx0 $channel_high $qx1 $qy0
-        via m4 $bx0 $by0 $bx1 $by1
-        rect m4 $bx0 $by0 $bx1 $channel_high
-        via m4 $bx0 [expr {$channel_low + 0.5}] $bx1 [expr {$channel_high - 0.5}]
+        rect m3 $bx0 $channel_low $bx1 $by1
     }
 
-    # bias line NB from the tail to the bleed, under the bleed
+    # Left gap, outside in: the quad and transconductor return, the bleed
+    # return, the bias line NB and the supply riser.
+    set sink_x   [expr {$bank_width + 2.0}]
+    set return_x [expr {$bank_width + 2.4}]
+    set lane_x   [expr {$bank_width + 6.2}]
+    set riser_x  [expr {$bank_width + 9.0}]
+
+    # bias line NB from the tail up the left gap and over the bleed
     lassign [blockpin elkhorn_tail NB] nx0 ny0 nx1 ny1
-    lassign [blockpin elkhorn_bleed NB] bx0 by0 bx1 by1
+    lassign [bleedpin NB] bx0 by0 bx1 by1
     set gap_low [expr {$ny1 + 0.4}]
     set gap_high [expr {$ny1 + 1.4}]
-    rect m2 $bx0 $gap_low $bx1 $by1
-    rect m2 $nx0 $gap_low $bx1 $gap_high
+    set nb_low [expr {$bleed_top + 1.0}]
+    set nb_high [expr {$bleed_top + 2.0}]
     rect m3 $nx0 $ny1 $nx1 $gap_high
     via m3 $nx0 $gap_low $nx1 $gap_high
-    label_port NB m2 [expr {$nx1 + 1.0}] $gap_low [expr {$nx1 + 3.0}] $gap_high 11
+    rect m2 $lane_x $gap_low $nx1 $gap_high
+    via m3 $lane_x $gap_low [expr {$lane_x + 1.0}] $gap_high
+    rect m3 $lane_x $gap_low [expr {$lane_x + 1.0}] $nb_high
+    via m3 $lane_x $nb_low [expr {$lane_x + 1.0}] $nb_high
+    rect m2 $lane_x $nb_low $bx1 $nb_high
+    rect m2 $bx0 $by0 $bx1 $nb_high
+    label_port NB m2 [expr {$nx0 - 3.0}] $gap_low [expr {$nx0 - 1.0}] $gap_high 11
 
-    # bleed return: under the bleed to the right, then down to the VSS strap
-    lassign [blockpin elkhorn_bleed VSS] bx0 by0 bx1 by1
-    set return_x [expr {$column_left + $column_width + 4.0}]
-    rect m3 [expr {$bx0 + 3.0}] $gap_low [expr {$bx0 + 6.0}] $by0
-    via m3 [expr {$bx0 + 3.0}] $gap_low [expr {$bx0 + 6.0}] $gap_high
-    rect m2 [expr {$bx0 + 3.0}] $gap_low [expr {$return_x + 2.0}] $gap_high
-    rect m2 $return_x [expr {$strap_height - 1.0}] [expr {$return_x + 2.0}] $gap_high
-    via m3 $return_x [expr {$strap_height - 1.0}] [expr {$return_x + 2.0}] [expr {$strap_height + 0.5}]
+    # bleed return: met4 over the bleed and down the left gap, then met3
+    # under the tank strap into the quad's return
+    lassign [bleedpin VSS] bx0 by0 bx1 by1
+    lassign [blockpin elkhorn_quad VSS] qx0 qy0 qx1 qy1
+    set top_low [expr {$bleed_top + 2.6}]
+    set top_high [expr {$bleed_top + 4.6}]
+    set drop [expr {$bank_top + 0.2}]
+    via m4 $bx0 $by0 $bx1 $by1
+    rect m4 $bx0 $by0 $bx1 $top_high
+    rect m4 $return_x $top_low $bx1 $top_high
+    rect m4 $return_x $drop [expr {$return_x + 2.0}] $top_high
+    via m4 $return_x $drop [expr {$return_x + 2.0}] [expr {$drop + 1.5}]
+    rect m3 $return_x [expr {$qy0 - 1.0}] [expr {$return_x + 2.0}] [expr {$drop + 1.5}]
+    stack m3 m5 $return_x [expr {$qy0 - 1.0}] [expr {$return_x + 2.0}] [expr {$qy1 + 0.6}]
 
     # centre-column supply: a met3 riser in the left gap up to the rail
-    set riser_x [expr {$bank_width + 9.0}]
     lassign [blockpin elkhorn_tail VDD] vx0 vy0 vx1 vy1
     via m4 $vx0 $vy0 $vx1 $vy1
     rect m4 $riser_x [expr {$vy1 - 4.0}] $vx1 $vy1
     via m4 $riser_x [expr {$vy1 - 4.0}] [expr {$riser_x + 3.0}] $vy1
     rect m3 $riser_x [expr {$vy1 - 4.0}] [expr {$riser_x + 3.0}] $rail_y
-    lassign [blockpin elkhorn_bleed VDD] bx0 by0 bx1 by1
+    lassign [blockpin elkhorn_gm VDD] gx0 gy0 gx1 gy1
+    rect m3 $riser_x $gy0 $gx1 $gy1
+    lassign [bleedpin VDD] bx0 by0 bx1 by1
     rect m3 $riser_x $by0 $bx1 $by1
 
+    # gain step select, on met2 from the transconductor into the left gap
+    lassign [blockpin elkhorn_gm GAIN_LOW] gx0 gy0 gx1 gy1
+    rect m2 $riser_x $gy0 $gx1 $gy1
+    label_port GAIN_LOW m2 $riser_x $gy0 [expr {$riser_x + 3.0}] $gy1 23
+
     # returns of the quad and transconductor: met5 into a riser down the left gap
-    set sink_x [expr {$bank_width + 2.0}]
     lassign [blockpin elkhorn_quad VSS] qx0 qy0 qx1 qy1
     via m4 $qx0 $qy0 $qx1 $qy1
     rect m4 [expr {$qx0 - 4.0}] [expr {$qy0 - 1.0}] $qx1 $qy1

@@ -10,6 +10,9 @@ namespace eval ::elkhorn_gm {
     variable pair_size   {w 300 l 0.15 nf 60}
     variable leg_size    {w 5.73 l 0.55}
     variable legs        10
+    variable switch_size {w 800 l 0.15 nf 80}
+    variable driver_p    {w 4 l 0.15}
+    variable driver_n    {w 2 l 0.15}
 
     # ------------------------------------------------------------------------
     # floorplan, in um
@@ -22,6 +25,9 @@ namespace eval ::elkhorn_gm {
     variable leg_gap     0.60
     variable leg_pitch   6.33
     variable leg_margin  2.00
+    variable leg_clear   1.23
+    variable switch_y    1.60
+    variable driver_y    2.40
     variable riser_w     1.70
     variable gate_w      0.70
     variable bus_h       1.00
@@ -29,6 +35,13 @@ namespace eval ::elkhorn_gm {
     variable pin_w       10.0
     variable pin_inset   4.00
     variable vss_w       5.00
+    variable tail_pin_w  20.0
+
+    # sheet resistance (ohm per square), sky130A.tech
+    variable sheet       {m3 0.047 m4 0.047}
+
+    # bypass strap resistance of each side, from the drawn shapes
+    variable bypass_ohms {}
 }
 
 # ----------------------------------------------------------------------------
@@ -43,11 +56,11 @@ proc ::elkhorn_gm::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc ::elkhorn_gm::tap {x1 y1 x2 y2} {
-    foreach layer {psd li m1} {
+proc ::elkhorn_gm::tap {x1 y1 x2 y2 {kind p}} {
+    foreach layer [list ${kind}sd li m1] {
         rect $layer $x1 $y1 $x2 $y2
     }
-    foreach layer {psc mcon} {
+    foreach layer [list ${kind}sc mcon] {
         rect $layer [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
     }
 }
@@ -81,6 +94,14 @@ proc ::elkhorn_gm::bbox {instance} {
 proc ::elkhorn_gm::place {device instance x y parameters} {
     box values [um $x]um [um $y]um [um $x]um [um $y]um
     magic::gencell sky130::$device $instance {*}$parameters
+    return [bbox $instance]
+}
+
+proc ::elkhorn_gm::place_centred {device instance x y parameters} {
+    lassign [place $device $instance $x $y $parameters] x0 - x1 -
+    select cell $instance
+    move w [um [expr {($x1 - $x0) / 2.0}]]um
+    select clear
     return [bbox $instance]
 }
 
@@ -123,31 +144,92 @@ proc ::elkhorn_gm::draw {} {
     set pair_order [interleave A B $pair_split]
     set leg_order  [interleave P N $legs]
     set leg_cell   sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $leg_w]]
+    set switch_l   [dict get $switch_size l]
+    set switch_nf  [dict get $switch_size nf]
+    set switch_fw  [expr {double([dict get $switch_size w]) / $switch_nf}]
 
     set mos_common [list l $pair_l guard 0 full_metal 1 topc 1 botc 1]
     set res_common [list w $leg_w l $leg_l nx 1 guard 0 full_metal 1]
 
     # ------------------------------------------------------------------------
+    # bypass switches
+    # ------------------------------------------------------------------------
+    # Each switch is split into units of ten-micron fingers, one under each
+    # pair of neighbouring legs of its own side, so that every unit takes
+    # the current of the legs above it and both switches share the legs'
+    # centroid.
+    set slots {}
+    set count {P 0 N 0}
+    for {set k 1} {$k < [llength $leg_order]} {incr k} {
+        set side [lindex $leg_order $k]
+        if {$side eq [lindex $leg_order [expr {$k - 1}]]} {
+            lappend slots [list $side [expr {$k - 1}]]
+            dict incr count $side
+        }
+    }
+    set leg_x0 [expr {$edge + $ring_w + $leg_margin}]
+    set units  {}
+    set number {P 0 N 0}
+    foreach slot $slots {
+        lassign $slot side k
+        if {$switch_nf % [dict get $count $side] != 0} {
+            error "$switch_nf bypass fingers do not split into [dict get $count $side] units"
+        }
+        set nf     [expr {$switch_nf / [dict get $count $side]}]
+        set centre [expr {$leg_x0 + ($k + 1) * $leg_pitch - $leg_gap / 2.0}]
+        dict incr number $side
+        set name   MS$side[dict get $number $side]
+        set extent [place_centred sky130_fd_pr__nfet_01v8 $name $centre $switch_y \
+            [list w $switch_fw nf $nf l $switch_l guard 0 full_metal 1 topc 1 botc 1]]
+        lappend units [list $side $nf {*}$extent]
+    }
+    set switch_h   [expr {[lindex $units 0 5] - $switch_y}]
+    set switch_top [expr {$switch_y + $switch_h}]
+    set first_x0   [lindex $units 0 2]
+    set last_x1    [lindex $units end 4]
+
+    set sw_diff_y0 [expr {$switch_y + ($switch_h - $switch_fw) / 2.0}]
+    set sw_diff_y1 [expr {$sw_diff_y0 + $switch_fw}]
+    set sw_bar_h   [expr {($switch_fw - 0.30) / 2.0}]
+    set source_y1  [expr {$sw_diff_y0 + $sw_bar_h}]
+    set drain_y0   [expr {$sw_diff_y1 - $sw_bar_h}]
+
+    # ------------------------------------------------------------------------
     # degeneration legs
     # ------------------------------------------------------------------------
-    # One row of twenty legs, PNNP repeated, so SP and SN see the same
-    # gradient. Bottom heads go to TAIL, top heads to SP or SN.
-    set leg_x0  [expr {$edge + $ring_w + $leg_margin}]
-    set leg_y0  [expr {$edge + $ring_w + 1.23}]
+    # Two rows of twenty legs, PNNP repeated, so SP, SN, MP and MN all see
+    # the same gradient. The upper row runs from SP or SN at its top heads
+    # to MP or MN at its bottom heads, and the gain-step row below it from
+    # MP or MN at its top heads to TAIL at its bottom heads. Facing heads
+    # of one column belong to one side, so a met1 bridge joins them.
+    set seg_y0  [expr {$switch_top + $leg_clear}]
     set leg_box {}
-    set count   {P 0 N 0}
-    set x       $leg_x0
-    # The legs sit at a fixed pitch, so the straps under the pair's source
-    # risers keep their span whatever the legs' width.
-    foreach side $leg_order {
-        dict incr count $side
-        set name   R$side[dict get $count $side]
-        set extent [place $leg_cell $name $x $leg_y0 $res_common]
-        if {[lindex $extent 2] - [lindex $extent 0] + $leg_gap > $leg_pitch + 0.001} {
-            error "a degeneration leg of w $leg_w is wider than its $leg_pitch um pitch"
+    set seg_box {}
+    foreach row {segment upper} first [list $legs 0] {
+        if {$row eq "upper"} {
+            # the gain-step row's extent sets the upper row above it
+            lassign [lindex $seg_box 0] - - y0 - y1
+            set leg_y0 [expr {$y1 + $leg_gap + $seg_y0 - $y0}]
         }
-        lappend leg_box [list $side {*}$extent]
-        set x [expr {$x + $leg_pitch}]
+        set y     [expr {$row eq "upper" ? $leg_y0 : $seg_y0}]
+        set count [list P $first N $first]
+        set x     $leg_x0
+        # The legs sit at a fixed pitch, so the straps under the pair's
+        # source risers keep their span whatever the legs' width.
+        foreach side $leg_order {
+            dict incr count $side
+            set name   R$side[dict get $count $side]
+            set extent [place $leg_cell $name $x $y $res_common]
+            if {[lindex $extent 2] - [lindex $extent 0] + $leg_gap > $leg_pitch + 0.001} {
+                error "a degeneration leg of w $leg_w is wider than its $leg_pitch um pitch"
+            }
+            if {$row eq "upper"} {
+                lappend leg_box [list $side {*}$extent]
+            } else {
+                lappend seg_box [list $side {*}$extent]
+            }
+            set x [expr {$x + $leg_pitch}]
+        }
     }
     # The generator draws the body 0.16 um shorter than l, and extraction
     # adds it back.
@@ -155,9 +237,14 @@ proc ::elkhorn_gm::draw {} {
     set leg_x1 [expr {$x - $leg_gap}]
     set head_h [expr {($leg_h - ($leg_l - 0.16)) / 2.0}]
     set width  [expr {$leg_x1 + $leg_margin + $ring_w + $edge}]
+    set middle [expr {$width / 2.0}]
 
-    set tail_y0 [expr {$leg_y0 + 0.10}]
-    set tail_y1 [expr {$leg_y0 + $head_h - 0.10}]
+    set tail_y0 [expr {$seg_y0 + 0.10}]
+    set tail_y1 [expr {$seg_y0 + $head_h - 0.10}]
+    set mn_y0   [expr {$seg_y0 + $leg_h - $head_h + 0.10}]
+    set mn_y1   [expr {$seg_y0 + $leg_h - 0.10}]
+    set mp_y0   [expr {$leg_y0 + 0.10}]
+    set mp_y1   [expr {$leg_y0 + $head_h - 0.10}]
     set sp_y0   [expr {$leg_y0 + $leg_h - $head_h + 0.10}]
     set sp_y1   [expr {$leg_y0 + $leg_h - 0.10}]
     set sn_y0   [expr {$leg_y0 + $leg_h + 0.40}]
@@ -336,26 +423,166 @@ proc ::elkhorn_gm::draw {} {
     rect m2 [expr {$b_first + $unit_w / 2.0 - 0.5}] $inn_y0 $width $inn_y1
 
     # ------------------------------------------------------------------------
-    # leg straps and TAIL
+    # leg straps
     # ------------------------------------------------------------------------
-    rect m2 $leg_x0 $tail_y0 $leg_x1 $tail_y1
-    rect m2 $leg_x0 $sp_y0 $leg_x1 $sp_y1
-    rect m2 $leg_x0 $sn_y0 $leg_x1 $sn_y1
+    # P columns take their via to the MP strap and N columns to the MN strap;
+    # the bridge carries the other head of the column up or down.
+    foreach {y0 y1} [list $tail_y0 $tail_y1 $mn_y0 $mn_y1 $mp_y0 $mp_y1 $sp_y0 $sp_y1 $sn_y0 $sn_y1] {
+        rect m2 $leg_x0 $y0 $leg_x1 $y1
+    }
     foreach leg $leg_box {
         lassign $leg side x0 y0 x1 y1
+        rect m1   [expr {$x0 + 0.02}] $mn_y0 [expr {$x1 - 0.02}] $mp_y1
         rect via1 [expr {$x0 + 0.2}] [expr {$tail_y0 + 0.15}] [expr {$x1 - 0.2}] [expr {$tail_y1 - 0.15}]
         if {$side eq "P"} {
+            rect via1 [expr {$x0 + 0.2}] [expr {$mp_y0 + 0.15}] [expr {$x1 - 0.2}] [expr {$mp_y1 - 0.15}]
             rect via1 [expr {$x0 + 0.2}] [expr {$sp_y0 + 0.15}] [expr {$x1 - 0.2}] [expr {$sp_y1 - 0.15}]
         } else {
+            rect via1 [expr {$x0 + 0.2}] [expr {$mn_y0 + 0.15}] [expr {$x1 - 0.2}] [expr {$mn_y1 - 0.15}]
+
             # SN heads reach the upper strap on a met1 extension
             rect m1   [expr {$x0 + 0.02}] $sp_y0 [expr {$x1 - 0.02}] $sn_y1
             rect via1 [expr {$x0 + 0.2}] [expr {$sn_y0 + 0.15}] [expr {$x1 - 0.2}] [expr {$sn_y1 - 0.15}]
         }
     }
 
-    set tail_x0 [expr {$vss_w + 1.0}]
-    set tail_x1 [expr {$width - $tail_x0}]
-    rect via2 [expr {$tail_x0 + 0.3}] [expr {$tail_y0 + 0.1}] [expr {$tail_x1 - 0.3}] [expr {$tail_y1 - 0.1}]
+    # ------------------------------------------------------------------------
+    # bypass units
+    # ------------------------------------------------------------------------
+    # Sources take the lower half of the fingers and drains the upper half.
+    # The drains rise on met4 over the gain-step row to their own side's
+    # strap.
+    set risers {}
+    foreach unit $units {
+        lassign $unit side nf x0 y0 x1 y1
+        set finger_pitch [expr {($x1 - $x0 - 0.29) / $nf}]
+        rect m2 $x0 $sw_diff_y0 $x1 $source_y1
+        rect m2 $x0 $drain_y0 $x1 $sw_diff_y1
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$x0 + 0.145 + $k * $finger_pitch}]
+            if {$k % 2 == 0} {
+                lassign [list $sw_diff_y0 $source_y1] s0 s1
+            } else {
+                lassign [list $drain_y0 $sw_diff_y1] s0 s1
+            }
+            rect m1   [expr {$sx - 0.13}] $s0 [expr {$sx + 0.13}] $s1
+            rect via1 [expr {$sx - 0.13}] [expr {$s0 + 0.06}] [expr {$sx + 0.13}] [expr {$s1 - 0.06}]
+        }
+        rect via2 [expr {$x0 + 0.25}] [expr {$sw_diff_y0 + 0.15}] [expr {$x1 - 0.25}] [expr {$source_y1 - 0.15}]
+
+        # drain riser
+        if {$side eq "P"} {
+            lassign [list $mp_y0 $mp_y1] land_y0 land_y1
+        } else {
+            lassign [list $mn_y0 $mn_y1] land_y0 land_y1
+        }
+        set r0 [expr {$x0 + 0.15}]
+        set r1 [expr {$x1 - 0.15}]
+        rect m3   $r0 [expr {$drain_y0 + 0.10}] $r1 $sw_diff_y1
+        rect m4   $r0 [expr {$drain_y0 + 0.10}] $r1 $land_y1
+        rect m3   $r0 $land_y0 $r1 $land_y1
+        foreach {v0 v1} [list [expr {$drain_y0 + 0.25}] [expr {$sw_diff_y1 - 0.15}] \
+                [expr {$land_y0 + 0.15}] [expr {$land_y1 - 0.15}]] {
+            rect via2 [expr {$r0 + 0.10}] $v0 [expr {$r1 - 0.10}] $v1
+            rect via3 [expr {$r0 + 0.10}] $v0 [expr {$r1 - 0.10}] $v1
+        }
+        lappend risers $side [expr {($x0 + $x1) / 2.0}] [expr {$r1 - $r0}] [expr {$land_y1 - $drain_y0 - 0.10}]
+    }
+
+    # ------------------------------------------------------------------------
+    # TAIL
+    # ------------------------------------------------------------------------
+    # A met3 and met4 band over the switch sources takes the tail current
+    # at the middle, and met3 between the units carries it up to the
+    # gain-step row's strap.
+    set band_x0 [expr {$first_x0 - 0.5}]
+    set band_x1 [expr {$last_x1 + 0.5}]
+    rect m3   $band_x0 0 $band_x1 $source_y1
+    rect m4   $band_x0 0 $band_x1 $source_y1
+    rect via3 [expr {$band_x0 + 0.15}] 0.15 [expr {$band_x1 - 0.15}] [expr {$source_y1 - 0.15}]
+    foreach left [lrange $units 0 end-1] right [lrange $units 1 end] {
+        set g0 [expr {[lindex $left 4] + 0.45}]
+        set g1 [expr {[lindex $right 2] - 0.45}]
+        rect m3 $g0 0 $g1 $tail_y1
+    }
+    rect m3   $leg_x0 $tail_y0 $leg_x1 $tail_y1
+    rect via2 [expr {$leg_x0 + 0.1}] [expr {$tail_y0 + 0.1}] [expr {$leg_x1 - 0.1}] [expr {$tail_y1 - 0.1}]
+
+    # Strap resistance of each switch: its units in parallel, each through
+    # its drain riser and along the band from the tail landing.
+    set band_sheet [expr {1.0 / (1.0 / [dict get $sheet m3] + 1.0 / [dict get $sheet m4])}]
+    set conductance {P 0.0 N 0.0}
+    foreach {side xc riser_width riser_length} $risers {
+        set ohms [expr {[dict get $sheet m4] * $riser_length / $riser_width
+            + $band_sheet * abs($xc - $middle) / $source_y1}]
+        dict set conductance $side [expr {[dict get $conductance $side] + 1.0 / $ohms}]
+    }
+    set bypass_ohms [list p [expr {1.0 / [dict get $conductance P]}] n [expr {1.0 / [dict get $conductance N]}]]
+
+    # ------------------------------------------------------------------------
+    # switch gates and their driver
+    # ------------------------------------------------------------------------
+    # The gate contact rows run the length of the switch row on met1 and
+    # are joined at both ends. The driver fills the row's left end, nfet
+    # below pfet with their gate contacts facing.
+    set gate_x0 [expr {$first_x0 - 1.45}]
+    set gate_x1 [expr {$last_x1 + 1.05}]
+    set gate_lo [list [expr {$switch_y - 0.32}] [expr {$sw_diff_y0 - 0.16}]]
+    set gate_hi [list [expr {$sw_diff_y1 + 0.16}] [expr {$switch_top + 0.32}]]
+    foreach row [list $gate_lo $gate_hi] {
+        lassign $row y0 y1
+        rect m1 $gate_x0 $y0 $gate_x1 $y1
+    }
+    foreach x [list $gate_x0 [expr {$gate_x1 - 0.4}]] {
+        rect m1 $x [lindex $gate_lo 0] [expr {$x + 0.4}] [lindex $gate_hi 1]
+    }
+
+    # driver devices
+    set inner    [expr {$edge + $ring_w}]
+    set driver_x [expr {($inner + $gate_x0) / 2.0 + 0.6}]
+    set n_params [list {*}$driver_n nf 1 guard 0 full_metal 1 topc 1 botc 0]
+    set p_params [list {*}$driver_p nf 1 guard 0 full_metal 1 topc 0 botc 1]
+    lassign [place_centred sky130_fd_pr__nfet_01v8 MIN $driver_x $driver_y $n_params] - ny0 - -
+    set n_y0 [expr {$ny0 + 0.13}]
+    set n_y1 [expr {$n_y0 + [dict get $driver_n w]}]
+    lassign [place_centred sky130_fd_pr__pfet_01v8 MIP $driver_x [expr {$n_y1 + 1.30}] $p_params] - - px1 py1
+    set p_y1 [expr {$py1 - 0.31}]
+    set p_y0 [expr {$p_y1 - [dict get $driver_p w]}]
+
+    # n-well and its tap
+    set well_x0 [expr {$inner + 1.1}]
+    set ntap_x0 [expr {$well_x0 + 0.4}]
+    rect nwell $well_x0 [expr {$n_y1 + 0.55}] [expr {$px1 + 1.2}] [expr {$py1 + 0.6}]
+    tap $ntap_x0 [expr {$p_y0 + 0.2}] [expr {$ntap_x0 + 1.0}] [expr {$p_y1 - 0.2}] n
+
+    # driver straps
+    set source_x1 [expr {$driver_x - 0.105}]
+    set drain_x0  [expr {$driver_x + 0.105}]
+    set out_x0    [expr {$px1 + 0.5}]
+    set out_x1    [expr {$out_x0 + 0.4}]
+    set n_strap   [list [expr {$n_y0 + 0.35}] [expr {$n_y1 - 0.35}]]
+    set p_strap   [list [expr {$p_y0 + 0.8}] [expr {$p_y1 - 0.8}]]
+    set in_y0     [expr {$n_y1 + 0.16}]
+    set in_y1     [expr {$p_y0 - 0.16}]
+    set in_mid    [expr {($in_y0 + $in_y1) / 2.0}]
+    lassign $n_strap n0 n1
+    lassign $p_strap p0 p1
+    rect m1 $edge $n0 $source_x1 $n1
+    rect m1 [expr {$inner + 0.3}] $p0 $source_x1 $p1
+    rect m1 $drain_x0 $n0 $out_x1 $n1
+    rect m1 $drain_x0 $p0 $out_x1 $p1
+    rect m1 $out_x0 $n0 $out_x1 $p1
+    rect m1 [expr {$driver_x - 0.15}] $in_y0 [expr {$driver_x + 0.15}] $in_y1
+    rect m1 [expr {$inner + 0.3}] [expr {$in_mid - 0.25}] [expr {$driver_x + 0.15}] [expr {$in_mid + 0.25}]
+
+    # output to the switch gates, on a met2 jumper
+    set feed_x  $out_x0
+    set jump_y0 [expr {$p0 + 0.2}]
+    set jump_y1 [expr {$p0 + 0.6}]
+    rect m2 $feed_x $jump_y0 [expr {$gate_x0 + 0.4}] $jump_y1
+    foreach x [list $feed_x $gate_x0] {
+        rect via1 [expr {$x + 0.07}] [expr {$jump_y0 + 0.07}] [expr {$x + 0.33}] [expr {$jump_y1 - 0.07}]
+    }
 
     # ------------------------------------------------------------------------
     # drain collectors
@@ -369,7 +596,7 @@ proc ::elkhorn_gm::draw {} {
     rect m3 [lindex $far_riser 0] $far_y0 $dn_x1 $height
 
     # ------------------------------------------------------------------------
-    # input and VSS pads
+    # pads
     # ------------------------------------------------------------------------
     set inp_pad [list 0 [expr {$inp_y0 - 1.25}] 2.0 [expr {$inp_y1 + 1.25}]]
     set inn_pad [list [expr {$width - 2.0}] [expr {$inn_y0 - 1.25}] $width [expr {$inn_y1 + 1.25}]]
@@ -385,15 +612,31 @@ proc ::elkhorn_gm::draw {} {
     rect via1 {*}$vss_cut
     rect via2 {*}$vss_cut
 
+    # supply and gain-select pads on the left edge, over the ring
+    set pad_x1  [expr {$inner + 1.2}]
+    set cut_x0  [expr {$inner + 0.4}]
+    set cut_x1  [expr {$pad_x1 - 0.1}]
+    set vdd_pad [list 0 $p0 $pad_x1 $p1]
+    set sel_pad [list 0 [expr {$in_mid - 0.3}] $pad_x1 [expr {$in_mid + 0.3}]]
+    rect m2   {*}$vdd_pad
+    rect m2   {*}$sel_pad
+    rect via1 $cut_x0 [expr {$p0 + 0.1}] $cut_x1 [expr {$p1 - 0.1}]
+    rect via2 0.2 [expr {$p0 + 0.1}] [expr {$pad_x1 - 0.2}] [expr {$p1 - 0.1}]
+    rect via1 $cut_x0 [expr {$in_mid - 0.13}] $cut_x1 [expr {$in_mid + 0.13}]
+
     # ------------------------------------------------------------------------
     # ports, in schematic order
     # ------------------------------------------------------------------------
-    pin DP   1 met3 $dp_x0   $far_y0 $dp_x1   $height
-    pin DN   2 met3 $dn_x0   $far_y0 $dn_x1   $height
-    pin INP  3 met3 {*}$inp_pad
-    pin INN  4 met3 {*}$inn_pad
-    pin TAIL 5 met3 $tail_x0 0       $tail_x1 $tail_y1
-    pin VSS  6 met3 0        0       $vss_w   2.50
+    set tail_x0 [expr {$middle - $tail_pin_w / 2.0}]
+    set tail_x1 [expr {$middle + $tail_pin_w / 2.0}]
+    pin DP       1 met3 $dp_x0   $far_y0 $dp_x1   $height
+    pin DN       2 met3 $dn_x0   $far_y0 $dn_x1   $height
+    pin INP      3 met3 {*}$inp_pad
+    pin INN      4 met3 {*}$inn_pad
+    pin TAIL     5 met3 $tail_x0 0       $tail_x1 $source_y1
+    pin VSS      6 met3 0        0       $vss_w   2.50
+    pin VDD      7 met3 {*}$vdd_pad
+    pin GAIN_LOW 8 met2 {*}$sel_pad
 
     select clear
     box values 0 0 0 0
