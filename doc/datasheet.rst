@@ -12,10 +12,16 @@ elkhorn-downmix is a double-balanced Gilbert down-conversion mixer on the SKY130
 degenerated nfet_01v8 pair converts the RF voltage to current, a switching quad driven by
 a 0 dBm LO commutates it, and a parallel RLC tank per side turns it back into voltage at
 the IF. The tank's 40 nH inductor is fixed and sits outside the core. A 6-bit MIM bank
-sets the centre and a 5-bit res_high_po bank restores the bandwidth, so setting B, with
-the larger capacitance, needs the smaller resistance and carries about 5 dB less gain. A
-constant-gm reference sets the 12 mA tail so that the transconductance follows 1/R of the
-same resistor kind as the degeneration. A PMOS bleed mirrored from the same reference
+sets the centre and a 5-bit res_high_po bank restores the bandwidth, so one circuit holds
+50 MHz of bandwidth at three IF centres: 200 MHz (setting A), 150 MHz (setting B) and
+250 MHz (setting C). Setting B, with the larger capacitance, needs the smaller resistance
+and carries about 5 dB less gain than A. Setting C's tank is left mostly to the inductor
+and the switches, so it would carry about 4 dB more than A at the fast corners and swing
+its tank past the supply limit of the R bank's off switches. A degeneration segment in
+each side of the transconductor, bypassed by an nfet switch in A and B and opened in C,
+lowers C's transconductance by about 2.7 dB (the gain step). A constant-gm reference sets
+the 12 mA tail so that the transconductance follows 1/R of the same resistor kind as the
+degeneration. A PMOS bleed mirrored from the same reference
 carries 60% of each side's current past the quad, so the quad's output conductance loads
 the tank little while it switches. Source followers buffer the IF into 1 pF a side. The
 architecture follows section 2.3 of "CMOS Wide Tuning Gilbert Mixer with Controllable IF
@@ -48,9 +54,14 @@ LOP, LON       input     LO, 0 dBm available from 100 ohm differential, AC-coupl
 IFP, IFN       output    buffered IF, each loaded by 1 pF
 CLK            input     control clock, 50 MHz
 RST_N          input     asynchronous reset, active low, selects setting A
-SETTING[1:0]   input     0 selects A, 1 selects B, 2 and 3 are reserved
-SETTING_ERROR  output    high while a reserved setting is applied
+SETTING[1:0]   input     0 selects A, 1 selects B, 2 selects C, 3 is reserved
+SETTING_ERROR  output    high while the reserved setting is applied
 ============== ========= ==================================================================
+
+The control logic drives the core's bank codes C_CODE[5:0] and R_CODE[4:0] and the gain
+step's GAIN_LOW, which is high in setting C alone. Each leaves the logic through a
+sky130_fd_sc_hd__buf_2 powered from VDD, and inside the transconductor an inverter turns
+GAIN_LOW into the gate of the two bypass switches.
 
 3. Settings
 -----------
@@ -110,7 +121,18 @@ The model computes each setting's conversion gain as::
 where G is the pair's transconductance (the difference of the drain currents over the
 differential gate voltage), h_in the input network's transfer from the pins to the gates,
 eta the switching efficiency (the IF current over (2/pi) G h_in times the RF voltage at the
-pins), Z one side's tank impedance and h_buf the IF buffer's gain. The tank is a parallel
+pins), Z one side's tank impedance and h_buf the IF buffer's gain. Because eta is defined
+through G and h_in, the gain reduces to::
+
+    CG = g_conv |Z(f_IF)| h_buf
+
+where g_conv is the conversion transconductance that the switching deck measures (IF
+current at the held tank nodes over the RF voltage at the pins). The gain therefore rests
+on three decks alone: switching for g_conv, tank_lo for Z and ifbuf for h_buf. G and h_in
+cancel in the gain and serve only to refer the third-order term to the input, for
+compression and IIP3. Setting C runs the gm and switching decks a second time with
+GAIN_LOW high and its five tones 75 MHz higher (RF 2.2 GHz to 2.3 GHz), so its g_conv,
+G and third-order term carry its gain step. The tank is a parallel
 RLC, \|Z\| = R / sqrt(1 + Q^2 (f/f0 - f0/f)^2), fitted through its impedance at three IF
 tones of each setting; its f0 and f0/Q are the model's centre and bandwidth, and L and C
 follow from R, f0 and Q. The noise figure is the held figure of the noise deck raised by
@@ -128,7 +150,7 @@ quad's headroom, the drop below the supply at which the held G falls 1 dB; it li
 The model bench (``signoff sim signoff/elkhorn.toml model``) runs the block decks below
 through signoff's header and netlist at the corner that it is given, evaluates the model
 and runs one transistor conversion (the conv deck) at that corner. Its figure
-``cg_error_db`` is the larger of the two settings' differences. The gm and switching decks
+``cg_error_db`` is the largest of the three settings' differences. The gm and switching decks
 measure a current, so the tank nodes are held at VDD through ammeters instead of loaded by
 the tank; the tank's own load is measured by tank_lo. The following table gives the block
 decks and what each measures.
@@ -137,12 +159,12 @@ decks and what each measures.
 Deck      Method                                                           Parameters
 ========= ================================================================ =============
 gm        .ac at the five RF tones, quad held, tank nodes held at VDD      G, h_in, h_src
-          through ammeters; .ac at 2.2 GHz with the tank nodes pulled
-          0 V to 1.8 V below VDD                                           headroom
-switching .tran with the LO running and the tank nodes held: five tones    eta
-          at -40 dBm, then two tones at -25 and -19 dBm                    g1, g3, g5
+          through ammeters, in A and in C; .ac at 2.2 GHz with the tank
+          nodes pulled 0 V to 1.8 V below VDD                              headroom
+switching .tran with the LO running and the tank nodes held: five tones    g_conv, eta
+          at -40 dBm, then two tones at -25 and -19 dBm, in A and in C     g1, g3, g5
 tank_lo   .tran with the LO running and the RF quiet, a 20 uA test current Z, R, f0, Q
-          at each of the five IF tones
+          at each of eight IF tones, 125 MHz to 300 MHz, in each setting
 ifbuf     .ac with the quad held, IF out over tank into 1 pF               h_buf
 noise     .noise with the quad held                                        held NF
 ========= ================================================================ =============
