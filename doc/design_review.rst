@@ -16,7 +16,10 @@ the whole ``signoff run``, with first-cut transistors and estimated wire loads. 
 R11 to R20 came from runs at crossings of the specification's ranges and from a reading of
 the repair plan, and are covered on the drawn core's extraction unless the row says
 otherwise. R21 to R25 came from the model's block decks and the degeneration fault, and are
-covered on the extracted core.
+covered on the extracted core. R27 and R29 to R32 came from a fresh reading of the plan for
+setting C and the drawn macro, and from reading the landed documents; R26 and R28 belong to
+the drawn macro, which is not built yet, and stay listed in signoff/pending under
+``macro``.
 
 2. Findings
 -----------
@@ -85,7 +88,9 @@ less than its budget and "minor" otherwise.
      - Buffer gain taken as 0.85 ignores body effect.
      - margin
      - Budget 0.79.
-     - Not run yet: the buffer's own bench comes with the model.
+     - The ifbuf bench at every corner (rows ``ifbuf_gain``, at least 0.75, and
+       ``ifbuf_bw``, at least 2 GHz), whose gain at each IF tone also feeds the model.
+       Figures in doc/results.rst (``make results``, extracted core).
    * - R8
      - The third-centre range was overstated.
      - minor
@@ -247,3 +252,47 @@ strap resistance added.
      - minor
      - The sweep runs to 1.8 V.
      - ``model`` at ff_cold (gm_headroom_v).
+   * - R27
+     - With three settings the code search needs up to 26 AC runs (two shared coarse
+       runs, then three C candidates, two coarse R runs and three R candidates a
+       setting), over its limit of 24.
+     - blocks
+     - The run limit is 26, still a count.
+     - ``search_codes`` at tt: the search on the extracted core used 26 runs and found
+       C 16, R 2 for setting C (250.2 MHz, 47.1 MHz held), equal to the committed codes.
+   * - R29
+     - Setting C's tank is about 400 ohm at ff_cold against A's 247 ohm, so it swings
+       about 4 dB more; a run with C's codes and no gain step read a -14 dBm tank peak of
+       0.450 V over VDD at ff_cold and 0.453 V at ss, 1.98 V, low R and C, -40 C.
+     - blocks
+     - A degeneration segment of ten 104 ohm legs a side, bypassed by a W 800 nfet in A
+       and B and opened in C (GAIN_LOW), lowers C's transconductance by 2.45 dB to
+       2.91 dB over corners and crossings (gm bench, extracted). The quad's current falls
+       3% to 6% in C, because the tail node drops about 50 mV (schematic sizing runs).
+     - ``tank_peak`` (p1db, all three settings) at every corner, worst 0.339 V at ff_cold
+       (extracted core), and make crossings, worst 0.344 V at ss, 1.98 V, low R and C,
+       -40 C; C's P1dB is -10.2 dBm at worst. The project row ``gain_step`` (gm bench)
+       holds the step between 2 dB and 3.5 dB at every corner, and the fault
+       ``gain_step_gate`` plants a bypass that never opens.
+   * - R30
+     - A 44 MHz held target picks C's R code 1 and leaves about 37.3 MHz at ff,
+       1.98 V, -40 C, high R and C, where one R step is only 2.9 MHz.
+     - margin
+     - Each setting takes its own target from its own spread: 46.5 MHz held for C,
+       which picks R code 2.
+     - ``bw_c`` and ``conv_bw_c`` at every corner, and make crossings: C's held
+       bandwidth spans 40.5 MHz to 53.6 MHz and its conversion bandwidth 41.1 MHz to
+       58.3 MHz over corners and crossings, the lowest of each at that crossing.
+   * - R31
+     - With eta defined through G and h_in, the model's gain reduces to g_conv |Z| h_buf,
+       so G and h_in cancel and serve only the referral of the third-order term.
+     - minor
+     - The datasheet's model section states the reduced equation and the deck behind
+       each factor.
+     - Reading doc/datasheet.rst, section 6.
+   * - R32
+     - R5 quoted a first CI run of 3 minutes 54 seconds, R7 said the buffer's bench was
+       not run, and failure 2 called the plate recovery open after failure 7 had fixed it.
+     - minor
+     - Each row names its current run and figure.
+     - Reading this table and doc/failures.rst.

@@ -25,8 +25,8 @@ and the 500 kohm bias leg brings it back to mid-rail in about 25 us at tt and 32
 ss_hot. Under a large tank swing the switch's drain junction is forward-biased in that
 time. The benches ``conv``, ``p1db``, ``iso`` and ``power`` now run each setting as its
 own transient from its own operating point. ``main`` still switches mid-run, as the
-product does, and measures with -40 dBm tones. The recovery itself is open: a lower bias
-resistance is faster but costs tank loss, and the cbank bench steps only from off to on.
+product does, and measures with -40 dBm tones. The slow recovery was fixed later with
+10 kohm bias and divider legs (entry 7).
 
 3. Whole circuit measured before the reference had started
 ----------------------------------------------------------
@@ -220,3 +220,22 @@ at its least value and the output at its peak, so an expansive fit gives no comp
 up to the top level, which the model reports with a note. On the faulted copy the model
 then reads -10.47 dB (tt) to -25.25 dB (ss_hot) for setting A, and stays within 0.054 dB
 of the transistors.
+
+22. Transconductor with the gain step did not fit the centre column
+-------------------------------------------------------------------
+
+The second row of degeneration legs, the two bypass switches and their driver made the
+transconductor 48.0 um tall instead of 31.1 um, and the centre column had 1.55 um to spare
+beside the C banks, so the layout script stopped. The bleed now sits mirrored above the
+R-bank code tracks, between the R banks, and its drain outputs come down on met3 beside
+the quad into the drain channel; NB and the bleed's return run up the left gap. The quad
+keeps its height, so the tank, C-bank and return straps, and their 0.188 ohm a side, are
+unchanged (make layout).
+
+23. Two make targets extracted the core at once
+-----------------------------------------------
+
+`make results` and `make crossings`, started together after the code search had
+rewritten ip/codes.spice, both found the merged netlist older than the schematics and
+both started `signoff extract`. The second stopped on signoff's lock of its run folder
+and made nothing. The targets are run one after the other, or after `make layout`.

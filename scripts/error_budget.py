@@ -228,12 +228,13 @@ def main():
     print("===========================\n")
     print(f"Codes chosen at tt with the budget's fixed parasitics of {C_FIXED * 1e12:.1f} pF: "
           + ", ".join(f"{setting} C {c} R {r}" for setting, (c, r) in codes.items()) + ".\n")
-    print("The table gives each corner at the low, nominal and high fixed parasitic capacitance.\n")
     print(f"A common held target of {COMMON_TARGET / 1e6:.0f} MHz would pick "
           + ", ".join(f"{setting} R {r}" for setting, (_, r) in common_codes.items())
           + "; each setting's own target ("
           + ", ".join(f"{setting} {width / 1e6:.1f} MHz" for setting, (_, width) in SETTINGS.items())
-          + ") picks the codes above.\n")
+          + ") picks the codes above. On the extracted core C's R codes 0, 1 and 2 hold 39.8 MHz, 43.5 MHz "
+          "and 47.1 MHz at tt (the search's runs with C 16), so there a common 44 MHz target picks R 1 and the "
+          "setting's own target R 2, as the search does.\n")
     print(f"The table gives each corner at the low, nominal and high fixed parasitic capacitance. Setting C "
           f"has its degeneration segment of {SEGMENT_LEGS} legs open.\n")
     rule = " ".join("=" * width for width in (8, 7, 8, 10, 8, 8, 8, 8, 8, 8, 8, 8))
