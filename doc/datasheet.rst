@@ -67,23 +67,39 @@ GAIN_LOW into the gate of the two bypass switches.
 -----------
 
 The codes below were found by ``make codes`` at tt on the extracted core (AC runs with the
-quad held switched) and are held for every corner. Centre and bandwidth are those of the
-search. The search aims at 44 MHz held, because the conversion bandwidth runs a few
-percent above the held one and the corners and crossings spread it from about -15% to
-+16% around tt.
+quad held switched, 26 runs) and are held for every corner. Centre and bandwidth are those
+of the search. The search aims A and B at 44 MHz held, because the conversion bandwidth
+runs a few percent above the held one and the corners and crossings spread it from about
+-15% to +16% around tt. Setting C aims at 46.5 MHz held. Its fixed losses (inductor,
+switches, off plates) already give 39.8 MHz with the R bank open, and one R step is only
+about 3.6 MHz at tt and 2.9 MHz at ff, 1.98 V, -40 C, high R and C, so a 44 MHz target
+would pick R code 1 and leave about 37 MHz at that crossing. GAIN_LOW opens the
+transconductor's degeneration segment in C alone.
 
-======= ======== ======== ====== ====== ============ ===============
-Setting RF (GHz) IF (MHz) C code R code Centre (MHz) Bandwidth (MHz)
-======= ======== ======== ====== ====== ============ ===============
-A       2.2      200      27     4      200.8        44.3
-B       2.15     150      52     10     150.2        43.9
-======= ======== ======== ====== ====== ============ ===============
+======= ======== ======== ====== ====== ======== ============ ===============
+Setting RF (GHz) IF (MHz) C code R code GAIN_LOW Centre (MHz) Bandwidth (MHz)
+======= ======== ======== ====== ====== ======== ============ ===============
+A       2.2      200      27     4      0        200.8        44.3
+B       2.15     150      52     10     0        150.1        43.9
+C       2.25     250      16     2      1        250.2        47.1
+======= ======== ======== ====== ====== ======== ============ ===============
+
+Each side of the transconductor carries ten 104 ohm res_high_po legs (10.4 ohm) from the
+pair's source to a middle node, and a segment of ten more legs from there to the tail. A
+W 800 nfet bypasses the segment in A and B; its on-resistance is 1.2 ohm at ss_cold and
+1.7 ohm at ss_hot (schematic operating points), and it carries its side's DC current. In
+C the segment is open, the degeneration doubles, and G falls by 2.45 dB to 2.91 dB over
+the corners and crossings (gm bench, extracted core, ``step_db``). The step is
+degeneration and not current, so the quad's current moves by only 3% to 6% (the tail node
+falls about 50 mV), and C's compression point rises with the step. An inverter in the
+transconductor block, powered from VDD, turns GAIN_LOW into the bypass gates, so the
+switches are on from reset.
 
 4. Setting change
 -----------------
 
-A SETTING change reaches the banks on the third CLK edge after it is sampled, once two
-successive synchronized samples agree. The code pins leave the logic through
+A SETTING change reaches the banks and GAIN_LOW on the third CLK edge after it is sampled,
+once two successive synchronized samples agree. The code pins leave the logic through
 sky130_fd_sc_hd__buf_2 cells powered from VDD. A C-bank bit that turns off returns its
 plate to within 50 mV of mid-rail through 10 kohm and the 5 kohm divider. The settling
 time is the ``off_recovery_us`` line of the cbank bench in section 5 (drawn bank,
@@ -92,7 +108,10 @@ change the tank's common mode dips and then rises for a few tens of nanoseconds
 (``cm_dip_v`` of the tank bench). Setting B's window in the whole-circuit bench opens
 115 ns after the change, before the plates have settled, so its margin is a bound for a
 quick change, and the conversion run with its own operating point gives the settled
-figure.
+figure. The same holds for setting C's window, which opens 180 ns after a change from B
+in which both SETTING bits move on one edge. A change from B (code 52) to C (code 16)
+turns bits 5 and 2 off at once, and the cbank bench's recovery figure, with every bit
+turning off together, bounds it.
 
 5. Electrical characteristics
 -----------------------------
@@ -206,21 +225,29 @@ stays within 0.03 dB of the transistors' conversion gain at every crossing.
 
 The core measures 510 um by 277 um (141,449 um2, signoff's ``elkhorn_core.area_um2``).
 The C banks flank a centre column that holds, from the bottom, the reference and tail
-mirror, the bleed, the transconductor, the drain channel and the quad; the R banks sit
-above the C banks. A VSS strap on met3, met4 and met5 runs under the whole core and
-carries each bank's switch return, and the C-bank code lines run under it on met2. Each
-tank side reaches its C bank's OUT strap on met4 and met5. The picture below is made by
-``make layout-plot`` (scripts/plot_layout.py) from build/layout/elkhorn_core.gds.
+mirror, the transconductor with its gain step, the drain channel and the quad; the R banks
+sit above the C banks, and the bleed sits between them above the R-bank code tracks, its
+drain outputs brought down beside the quad into the drain channel. The transconductor
+holds the pair, two rows of twenty degeneration legs (the fixed legs above, the gain-step
+segment below, both interleaved P N N P), the bypass switches split into units under their
+own side's legs, and the bypass gate inverter. A VSS strap on met3, met4 and met5 runs
+under the whole core and carries each bank's switch return, and the C-bank code lines run
+under it on met2. Each tank side reaches its C bank's OUT strap on met4 and met5. The
+picture below is made by ``make layout-plot`` (scripts/plot_layout.py) from
+build/layout/elkhorn_core.gds.
 
 .. image:: layout.png
 
 The core passes the PDK's KLayout deck and Magic's full rules, and LVS matches, in
-``signoff run signoff/elkhorn_core.toml``. Magic extracts 1,849 MOSFET fingers, 126 MIM
-units, 106 resistors and 571 wiring capacitors; scripts/merge_fingers.py merges the
-fingers into 119 devices. The layout script computes each tank side's strap resistance
+``signoff run signoff/elkhorn_core.toml``. Magic extracts 2,011 MOSFET fingers, 126 MIM
+units, 126 resistors and 608 wiring capacitors; scripts/merge_fingers.py merges the
+fingers into 123 devices. The layout script computes each tank side's strap resistance
 from its drawn shapes: 0.072 ohm from the quad to the bank, 0.065 ohm along the bank's OUT
 strap and 0.050 ohm for half the return between the banks, 0.188 ohm a side against the
-0.2 ohm budget. These go into the extracted netlist as resistors.
+0.2 ohm budget. These go into the extracted netlist as resistors. The script also gives
+the bypass switches' drain and source straps, 0.036 ohm (P side) and 0.028 ohm (N side),
+which the straps bench prints; they stay out of the extracted netlist, beside the
+switch's own 1.2 ohm to 1.7 ohm.
 
 Magic counts the overlap of each MIM unit's met4 contact plate over its met3 bottom plate
 as wiring capacitance (about 25 fF a unit), which the device model already holds. The
@@ -242,8 +269,10 @@ core, plotted by ``scripts/plot_ac.py``.
 The plan was read by reviewers who had no part in it (R1 to R10, and S1 and S2 from a
 second reading). R11 to R20 came from runs at the crossings and from a reading of the
 repair plan, and R21 to R25 from the model's block decks and the degeneration fault; no
-separate reviewer read the model. doc/design_review.rst keeps every finding with the run
-that covers it. Ten findings blocked a row or a required part. The following table gives
+separate reviewer read the model. R27 and R29 to R32 came from a fresh reading of the plan
+for setting C and the drawn macro; R26 and R28 belong to the macro, which is not drawn
+yet. doc/design_review.rst keeps every finding with the run that covers it. Twelve
+findings blocked a row or a required part. The following table gives
 them with their fix in short.
 
 ==== ======================================================= ================================
@@ -259,6 +288,8 @@ R18  faults in the drawn core stop moving their rows         schematic and layou
 R19  per-finger extraction overruns CI                       fingers merged; CI wall time
 R21  switching efficiency from conversion over held gain     each factor from its own deck
 R24  degeneration fault overfilled or shorted the layout     legs at a fixed pitch; faults
+R27  the code search needs 26 AC runs with three settings    run limit 26; search_codes
+R29  setting C's tank peak reaches 0.45 V at ff_cold         gain step; tank_peak, gain_step
 ==== ======================================================= ================================
 
 doc/failures.rst keeps each design failure met with its cause and fix, and
@@ -270,5 +301,7 @@ loss and the off plates' loss, and the runs that weighed the levers on the quad'
 
 signoff/pending lists what is not met. It holds the crossing case of section 7 that misses
 the project's tank_balanced_a row (0.73 to 0.74 against 0.8 at ss devices with low R and
-C, where the conversion bandwidth stays within its limits), and three findings in the
-PDK's files that the project cannot change.
+C, where the conversion bandwidth stays within its limits), the hard macro (elkhorn_macro:
+the input networks, the core and the IF buffer drawn as one, with cases R26 and R28),
+which is not drawn yet, and three findings in the PDK's files that the project cannot
+change.

@@ -251,10 +251,12 @@ def run_deck(name, folder, header, netlist):
     return {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
 
 
-def printed(config, corner):
-    """{figure: value as printed} of the last model run of one configuration at
-    one corner, or {} where there is none."""
-    log = ROOT / "build" / "signoff" / f"{config}.sim.model" / "spec" / "model" / corner / "command.log"
+def printed(config, corner, bench="model"):
+    """{figure: value as printed} of the last run of a command bench (its command
+    log) or of a deck's post script (its post log), for one configuration at one
+    corner, or {} where there is none."""
+    folder = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner
+    log = folder / ("command.log" if bench == "model" else "post.log")
     if not log.exists():
         return {}
     return {match[1]: match[2] for match in map(FIGURE.match, log.read_text().splitlines()) if match}

@@ -248,8 +248,8 @@ def gm_figures(folder):
     step, and the headroom of the held quad."""
     figures = _gm_tones(folder / "gm_ac.raw", CONV_TONES_HZ)
     figures.update(_gm_tones(folder / "gm_ac_c.raw", CONV_TONES_C_HZ, C_PREFIX))
-    # both runs have a tone at 2.2 GHz
-    figures["step_db"] = 20 * math.log10(figures["g_200_ms"] / figures[f"{C_PREFIX}g_200_ms"])
+    # both runs have a tone at 2.2 GHz; the step leads, as the row's figure
+    figures = {"step_db": 20 * math.log10(figures["g_200_ms"] / figures[f"{C_PREFIX}g_200_ms"]), **figures}
 
     # headroom: the drop below the supply where G has fallen by 1 dB
     plots = raw.read(folder / "gm_headroom.raw")

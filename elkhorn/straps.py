@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 DEFAULT = Path(__file__).resolve().parent.parent / "build" / "layout" / "elkhorn_core_straps.txt"
-NAMES = ("outp", "bank_outp", "outn", "bank_outn", "vss_return", "side_outp", "side_outn")
+NAMES = ("outp", "bank_outp", "outn", "bank_outn", "vss_return", "side_outp", "side_outn", "bypass_p", "bypass_n")
 
 
 def main(argv):

@@ -70,10 +70,11 @@ def run(bench, names):
         match = FIGURE.match(line)
         if match and match.group(1) == bench:
             figures[match.group(2)] = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
-    # a command bench prints more figures than the summary line holds
-    if bench == "model":
-        for name in names:
-            figures.setdefault(name, {}).update(model.printed("elkhorn_crossings", name))
+    # a command bench or a post script can print more figures than the summary
+    # line holds
+    for name in names:
+        for key, value in model.printed("elkhorn_crossings", name, bench).items():
+            figures.setdefault(name, {}).setdefault(key, value)
     if not figures:
         sys.stderr.write(result.stdout + result.stderr)
         raise SystemExit(f"crossings: {bench} printed no figures (exit {result.returncode})")

@@ -75,10 +75,11 @@ def run(bench, corners, schematic):
                 if "=" in item:
                     name, value = item.split("=", 1)
                     figures[(match[2], name)] = re.match(r"[-+0-9.eE]+", value)[0]
-    # a command bench prints more figures than the summary line holds
-    if bench == "model":
-        for corner in corners:
-            figures.update(((corner, name), value) for name, value in model.printed("elkhorn", corner).items())
+    # a command bench or a post script can print more figures than the summary
+    # line holds
+    for corner in corners:
+        for name, value in model.printed("elkhorn", corner, bench).items():
+            figures.setdefault((corner, name), value)
     if not figures:
         sys.stderr.write(done.stdout + done.stderr)
         raise SystemExit(f"results: {bench} printed no figures")

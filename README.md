@@ -4,8 +4,12 @@ elkhorn-downmix is a double-balanced Gilbert down-conversion mixer for the 2.2 G
 path of a multi-band radio, designed at transistor level on the SKY130 PDK. Its IF load is a
 parallel RLC tank per side whose capacitance and resistance are switched banks
 (cap_mim_m3_1 with nfet_01v8 switches to ground, res_high_po with pfet_01v8 switches at
-VDD), so one circuit holds a 50 MHz IF bandwidth at two centres. Setting A converts RF
-2.2 GHz with LO 2.0 GHz to 200 MHz, and setting B converts RF 2.15 GHz to 150 MHz. One
+VDD), so one circuit holds a 50 MHz IF bandwidth at three centres. With LO 2.0 GHz,
+setting A converts RF 2.2 GHz to 200 MHz, setting B RF 2.15 GHz to 150 MHz and setting C
+RF 2.25 GHz to 250 MHz. Setting C's tank is left mostly to the inductor and the switches,
+so its gain would run about 4 dB above A's; a degeneration segment in each side of the
+transconductor, bypassed by an nfet switch in A and B and opened in C (GAIN_LOW), lowers
+its transconductance by about 2.7 dB to keep its tank swing under the R bank's limit. One
 fixed code per setting is found at the typical corner by a coarse-then-fine search and
 held in the control logic. There is no per-die trim. The core is drawn in Magic from the
 PDK's device generators and signed off on its extraction.
@@ -19,10 +23,10 @@ PDK's device generators and signed off on its extraction.
   ║  C bank (cap_mim_m3_1, nfet_01v8 switches to VSS)  x2               ║──► IF buffer ──► IFP, IFN
   ║  switching quad ◄── log_p, log_n ◄───── LO input network ◄── LOP, LON
   ║  PMOS bleed, 60% of each side's current past the quad               ║
-  ║  transconductor ◄── rfg_p, rfg_n ◄───── RF input network ◄── RFP, RFN
+  ║  transconductor, gain step ◄── rfg_p, rfg_n ◄── RF input network ◄── RFP, RFN
   ║  tail mirror and constant-gm reference (res_high_po)                ║
   ╚═════════════════════════▲═══════════════════════════════════════════╝
-                            │ C_CODE[5:0], R_CODE[4:0]
+                            │ C_CODE[5:0], R_CODE[4:0], GAIN_LOW
   CLK, RST_N, SETTING[1:0] ─► elkhorn_ctrl ─► SETTING_ERROR
 ```
 
