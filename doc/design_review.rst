@@ -8,9 +8,9 @@ Design review
 1. Scope
 --------
 
-The plan was read against the specification and its locked limits by readers who had
-no part in it. They worked by hand, and every figure in their findings was an estimate
-until the run in the last column was made. A second reading added cases S1 and S2. All
+The plan was read against the specification and its locked limits in a review outside
+the project. Every figure in its findings was an estimate until the run in the last column
+was made. A second reading added cases S1 and S2. All
 runs named here are schematic runs of ``signoff sim signoff/elkhorn.toml BENCH`` or of
 the whole ``signoff run``, with first-cut transistors and estimated wire loads. Cases
 R11 to R20 came from runs at crossings of the specification's ranges and from a reading of
@@ -289,7 +289,7 @@ strap resistance added.
      - minor
      - The datasheet's model section states the reduced equation and the deck behind
        each factor.
-     - Reading doc/datasheet.rst, section 6.
+     - Reading the datasheet (doc/datasheet.rst), section 6.
    * - R32
      - R5 quoted a first CI run of 3 minutes 54 seconds, R7 said the buffer's bench was
        not run, and failure 2 called the plate recovery open after failure 7 had fixed it.
