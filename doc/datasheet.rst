@@ -189,14 +189,22 @@ noise     .noise with the quad held                                        held 
 ========= ================================================================ =============
 
 The model's figures are in the first table of section 5 (``make results``, model bench on
-the extracted core). Its conversion gain lies within 0.03 dB of the transistors' at every
-corner (row model_cg, at most 1 dB), its fitted inductance is 40.0 nH to 40.1 nH against
-the 40 nH model, and its P1dB lies within 0.71 dB of the p1db bench's, below it at four
-corners and 0.15 dB above it at ff_hot. IIP3 on the model is -4.4 dBm at ss_cold and
--0.8 dBm at ff_hot (stretch row iip3, at least -5 dBm). With every degeneration
-leg at 1.04 kohm instead of 104 ohm (fault degeneration_legs), the transistors' gain A at
-tt falls from 10.58 dB to -10.41 dB (conv, extracted) and the model's from 10.55 dB to
--10.47 dB (model bench at tt on the faulted copy's extraction, outside CI). CI runs the
+the extracted core). Its conversion gain lies within 0.040 dB of the transistors' in all
+three settings at every corner (row model_cg, at most 1 dB; worst at tt), and setting C's
+model gain is 7.13 dB at worst (ss_hot, project row model_gain_c, at least 5 dB). Its
+fitted inductance is 40.0 nH to 40.1 nH against the 40 nH model. The model's tank is
+linear, so its compression is the transconductor's and the quad's alone. For A its P1dB
+lies within 0.83 dB of the p1db bench's, below it at four corners and above it at ff_hot.
+For C it lies within 0.96 dB at four corners and 3.77 dB above the bench at ff_hot
+(-5.47 dBm against -9.24 dBm): there C's tank, at the bench's compression point, swings
+about 0.45 V over the supply (its -14 dBm peak of 0.293 V raised by 4.76 dB of input less
+the 1 dB of compression), where an off R-bank pfet begins to conduct. No row gates the
+model's P1dB; the gap is listed in signoff/pending (model_p1db_c). IIP3 on the model is
+-3.8 dBm at ss_cold and 0.1 dBm at ff_hot in A, and -1.3 dBm to 1.9 dBm in C (stretch row
+iip3, at least -5 dBm). With every degeneration leg at 1.04 kohm instead of 104 ohm (fault
+degeneration_legs), the transistors' gain A at tt fell from 10.58 dB to -10.41 dB (conv,
+extracted) and the model's from 10.55 dB to -10.47 dB, in a model bench at tt on the
+faulted copy's extraction made outside CI before the gain step was added. CI runs the
 fault on both rows, cg_a and model_gain_a.
 
 ``make curves`` runs the model bench at the five corners and evaluates each corner's model
@@ -211,14 +219,22 @@ five tones of the same run as dots. Its tables are in doc/model_curves.rst.
 7. Crossings
 ------------
 
-``make crossings`` runs the ac, conv, tank, cbank, startup, power, ifbuf and model
-benches on the extracted core at the five corners and at the eight crossings of ss devices
-with low R and C and ff devices with high R and C, at both supply ends and both
+``make crossings`` runs the ac, conv, p1db, gm, tank, cbank, startup, power, ifbuf and
+model benches on the extracted core at the five corners and at the eight crossings of ss
+devices with low R and C and ff devices with high R and C, at both supply ends and both
 temperature ends. Its generated report is doc/crossings.rst, with every row judged at
-every crossing and the misses listed. The only miss is the project's tank_balanced_a row
-at the four crossings of ss devices with low R and C (0.73 to 0.74 against 0.8), listed
-in signoff/pending. There the conversion bandwidth stays within its limits, and the model
-stays within 0.03 dB of the transistors' conversion gain at every crossing.
+every corner and crossing and the misses listed. Over corners and crossings the
+conversion gain stays at or above 6.50 dB (A), 2.09 dB (B) and 6.77 dB (C), the
+conversion bandwidth within 39.0 MHz to 53.4 MHz (A and B) and 41.1 MHz to 58.3 MHz (C),
+C's held centre within 237.5 MHz to 264.2 MHz, the -14 dBm tank peak at or under 0.344 V
+(ss, 1.98 V, -40 C, low R and C), the P1dB at or above -12.62 dBm, the gain step within
+2.45 dB to 2.91 dB, and the model within 0.040 dB of the transistors' conversion gain.
+Two project rows miss, both listed in signoff/pending: tank_balanced_a at the four
+crossings of ss devices with low R and C (0.727 to 0.739 against 0.8), where the
+conversion bandwidth stays within its limits, and the stretch row bw_match3 (the three
+settings' held bandwidths within 10% of their mean) at ss_hot (15.2%) and at the two hot
+crossings of ff devices with high R and C (14.3% at 1.62 V, 12.2% at 1.98 V). The
+specification's two-setting match stays at or under 5.5%.
 
 8. Layout
 ---------
@@ -257,19 +273,19 @@ silicon centre may lie up to about 2.5% higher.
 9. Response
 -----------
 
-The figure below shows the held IF response of both settings at ss_cold, tt and ff_hot,
-from the ac bench's raw files of ``signoff sim signoff/elkhorn.toml ac`` on the extracted
-core, plotted by ``scripts/plot_ac.py``.
+The figure below shows the held IF response of the three settings at ss_cold, tt and
+ff_hot, from the ac bench's raw files of ``signoff sim signoff/elkhorn.toml ac`` on the
+extracted core (the last ac run of ``make results``), plotted by ``scripts/plot_ac.py``.
 
 .. image:: ac_response.png
 
 10. Design review
 -----------------
 
-The plan was read by reviewers who had no part in it (R1 to R10, and S1 and S2 from a
+The plan was read in a review outside the project (R1 to R10, and S1 and S2 from a
 second reading). R11 to R20 came from runs at the crossings and from a reading of the
-repair plan, and R21 to R25 from the model's block decks and the degeneration fault; no
-separate reviewer read the model. R27 and R29 to R32 came from a fresh reading of the plan
+repair plan, and R21 to R25 from the model's block decks and the degeneration fault; the
+model had no reading outside the project. R27 and R29 to R32 came from a fresh reading of the plan
 for setting C and the drawn macro; R26 and R28 belong to the macro, which is not drawn
 yet. doc/design_review.rst keeps every finding with the run that covers it. Twelve
 findings blocked a row or a required part. The following table gives
@@ -301,7 +317,10 @@ loss and the off plates' loss, and the runs that weighed the levers on the quad'
 
 signoff/pending lists what is not met. It holds the crossing case of section 7 that misses
 the project's tank_balanced_a row (0.73 to 0.74 against 0.8 at ss devices with low R and
-C, where the conversion bandwidth stays within its limits), the hard macro (elkhorn_macro:
-the input networks, the core and the IF buffer drawn as one, with cases R26 and R28),
-which is not drawn yet, and three findings in the PDK's files that the project cannot
-change.
+C, where the conversion bandwidth stays within its limits), the three-setting bandwidth
+match, a stretch row that misses 10% at ss_hot (15.2%, extracted core) and at two hot
+crossings because setting C's fixed inductor and switch losses widen it more than A and B
+as the switches slow down, the model's P1dB for setting C at ff_hot (section 6), the hard
+macro (elkhorn_macro: the input networks, the core and the IF buffer drawn as one, with
+cases R26 and R28), which is not drawn yet, and three findings in the PDK's files that the
+project cannot change.

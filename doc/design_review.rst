@@ -90,7 +90,9 @@ less than its budget and "minor" otherwise.
      - Budget 0.79.
      - The ifbuf bench at every corner (rows ``ifbuf_gain``, at least 0.75, and
        ``ifbuf_bw``, at least 2 GHz), whose gain at each IF tone also feeds the model.
-       Figures in doc/results.rst (``make results``, extracted core).
+       Over the corners and crossings the gain is 0.844 to 0.878 in the three settings and
+       the -3 dB frequency 2.03 GHz or more (``make results`` and ``make crossings``,
+       extracted core).
    * - R8
      - The third-centre range was overstated.
      - minor

@@ -27,7 +27,8 @@ LIMITS = ROOT / "signoff" / "elkhorn.limits.toml"
 # the two-tone fit reaches about -8 dBm, the top of the p1db staircase
 LEVELS_DBM = np.arange(-30.0, -7.9, 0.5)
 TABLE_LEVELS_DBM = (-20, -17, -14, -12, -10, -8)
-IF_MHZ = np.arange(100.0, 300.5, 2.5)
+IF_MHZ = np.arange(100.0, 325.5, 2.5)
+STYLES = (("a", "-"), ("b", "--"), ("c", ":"))
 
 
 def corner_model(corner):
@@ -37,7 +38,7 @@ def corner_model(corner):
 
 def transistor_points(folder, setting):
     plot = raw.read_one(folder / f"conv_{setting}.raw")
-    gains = post.conversion_gains(plot, *post.CONV_WINDOW, post.CONV_TONES_HZ)
+    gains = post.conversion_gains(plot, *post.CONV_WINDOW, post.SETTING_TONES_HZ[setting])
     return [(hz - post.LO_HZ) / 1e6 for hz in gains], [20 * math.log10(gain) for gain in gains.values()]
 
 
@@ -46,7 +47,7 @@ def finish(figure, axes, labels, title, name):
     axes.set_ylabel(labels[1])
     axes.set_title(title)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / name)
 
@@ -66,7 +67,7 @@ def main():
     # compression
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for index, (corner, (corner_model_, _)) in enumerate(models.items()):
-        for setting, style in (("a", "-"), ("b", "--")):
+        for setting, style in STYLES:
             axes.plot(LEVELS_DBM, [corner_model_.compression_db(setting, level) for level in LEVELS_DBM], style,
                       color=f"C{index}", label=f"{setting.upper()} {corner}")
     axes.axhline(-1, color="grey", lw=0.8)
@@ -78,7 +79,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for index, (corner, (corner_model_, folder)) in enumerate(models.items()):
         colour = f"C{index}"
-        for setting, style in (("a", "-"), ("b", "--")):
+        for setting, style in STYLES:
             gains = [20 * math.log10(model.conversion_gain(*corner_model_.at(setting, mhz * 1e6)))
                      for mhz in IF_MHZ]
             axes.plot(IF_MHZ, gains, style, color=colour, label=f"{setting.upper()} {corner}")
@@ -94,8 +95,11 @@ def main():
             "``signoff sim signoff/elkhorn.toml model`` run on the extracted core. The tables give the",
             "gain change against the input level, available from the 100 ohm source, and the",
             "conversion gain against the IF. The conversion deck of the same run gives the",
-            "transistor figures in brackets.", ""]
-    for setting in ("a", "b"):
+            "transistor figures in brackets. The model's tank is linear, so its compression leaves",
+            "out the off R-bank pfets, which begin to conduct when a tank side swings about 0.45 V",
+            "over the supply; where that sets the transistors' compression (setting C at ff_hot) the",
+            "model reads high, as signoff/pending lists under model_p1db_c.", ""]
+    for setting, _ in STYLES:
         rows = [[f"{level}"] + [f"{models[corner][0].compression_db(setting, level):.2f}" for corner in corners]
                 for level in TABLE_LEVELS_DBM]
         rows.append(["P1dB (dBm)"] + [f"{models[corner][0].p1db_dbm(setting):.2f}" for corner in corners])
@@ -104,10 +108,10 @@ def main():
                  "-" * 55, "", "The following table gives the model's compression of setting "
                  f"{setting.upper()}.", ""]
         text += table(["dBm"] + corners, rows)
-    for setting in ("a", "b"):
+    for setting, _ in STYLES:
         rows = []
         points = {corner: dict(zip(*transistor_points(models[corner][1], setting))) for corner in corners}
-        for mhz in range(100, 301, 25):
+        for mhz in range(100, 326, 25):
             row = [str(mhz)]
             for corner in corners:
                 value = 20 * math.log10(model.conversion_gain(*models[corner][0].at(setting, mhz * 1e6)))

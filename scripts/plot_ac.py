@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Plot the ac bench's raw files of one or more corners into a PNG.
 Usage: plot_ac.py OUT.png RUN_FOLDER [RUN_FOLDER ...], each folder holding
-ac_a.raw and ac_b.raw, labelled by the folder's name (the corner)."""
+ac_a.raw, ac_b.raw and ac_c.raw, labelled by the folder's name (the corner)."""
 
 import sys
 from pathlib import Path
@@ -25,7 +25,7 @@ def main(argv):
         return 2
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for folder in map(Path, argv[2:]):
-        for setting, style in (("a", "-"), ("b", "--")):
+        for setting, style in (("a", "-"), ("b", "--"), ("c", ":")):
             plot = raw.read_one(folder / f"ac_{setting}.raw")
             gain = (plot["v(ifp)"] - plot["v(ifn)"]) / (plot["v(rfp)"] - plot["v(rfn)"])
             axes.plot(plot["frequency"].real / 1e6, 20 * np.log10(np.abs(gain)), style,
@@ -34,7 +34,7 @@ def main(argv):
     axes.set_ylabel("held gain (dB)")
     axes.set_title("IF response, quad held switched (extracted core, ac bench)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=3)
     figure.tight_layout()
     figure.savefig(argv[1])
     return 0
