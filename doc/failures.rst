@@ -239,3 +239,26 @@ unchanged (make layout).
 rewritten ip/codes.spice, both found the merged netlist older than the schematics and
 both started `signoff extract`. The second stopped on signoff's lock of its run folder
 and made nothing. The targets are run one after the other, or after `make layout`.
+
+24. Crossings showed no gain step
+---------------------------------
+
+The first `make crossings` with setting C marked the gain_step row MISSED with no value at
+every corner and crossing. signoff's summary line of a bench holds fewer figures than its
+post script prints, and scripts/crossings.py and scripts/results.py read only that line,
+so ``step_db``, printed after ``g_200_ms`` and ``c_g_200_ms``, never reached them. Both
+scripts now also read every figure that the post script printed in the run folder, and the
+gm bench prints ``step_db`` first. The next run read 2.45 dB to 2.91 dB, all met.
+
+25. Bank faults gave no value once setting C joined the ac bench
+----------------------------------------------------------------
+
+The first clean-clone CI run with setting C ended in SIGNOFF FAIL on its faults: with the
+C bank's bit order reversed, setting C's code 16 became code 2 and its peak moved to
+458 MHz at tt, past the ac bench's 400 MHz sweep top, and with bit 4 typed as 6 units its
+upper -3 dB edge passed 400 MHz at ff_cold. The ac post stops on any setting it cannot
+measure, so centre_a, which the two faults are caught on, gave no value, and signoff counts
+that as not caught. The ac bench now sweeps to 1 GHz in the same 1 MHz steps, so the
+unfaulted figures are unchanged; on the faulted copies centre_a reads 146.9 MHz at tt
+(bit order) and 259.9 MHz at ff_cold (bit weight), both outside 170 MHz to 230 MHz
+(``signoff sim signoff/elkhorn.toml ac`` on each faulted copy's extraction).

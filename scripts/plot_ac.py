@@ -30,6 +30,7 @@ def main(argv):
             gain = (plot["v(ifp)"] - plot["v(ifn)"]) / (plot["v(rfp)"] - plot["v(rfn)"])
             axes.plot(plot["frequency"].real / 1e6, 20 * np.log10(np.abs(gain)), style,
                       label=f"{setting.upper()} {folder.name}")
+    axes.set_xlim(50, 400)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("held gain (dB)")
     axes.set_title("IF response, quad held switched (extracted core, ac bench)")
