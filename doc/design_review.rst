@@ -72,11 +72,11 @@ less than its budget and "minor" otherwise.
    * - R5
      - Compression sweeps and isolation per setting cost 170 to 220 CPU-minutes.
      - margin
-     - One staircase transient per setting, both settings in one deck for ``conv`` and
-       ``iso``, full sweeps as make targets on the model.
-     - The whole CI run on a clean clone: 3 minutes 54 seconds of wall time and
-       24 CPU-minutes on 8 cores, planted faults included. The longest bench is ``p1db``
-       at about 100 s a corner.
+     - One staircase transient per setting, each setting's transient in one deck for
+       ``conv`` and ``iso``, full sweeps as make targets on the model.
+     - The whole CI run on a clean clone with an empty HOME: 1,221 s of wall time and
+       about 86 CPU-minutes on 8 cores, the spec rows 552 s and the six planted faults
+       579 s of it, with the three settings in every transient bench.
    * - R6
      - The spread budget used narrower passive corners than the PDK.
      - minor

@@ -162,10 +162,12 @@ are run by:
     make check
 
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
-clone with an empty HOME and 8 cores, the build, the tests and both sign-off runs took
-1,096 s and 1,064 s of wall time in two runs (about 79 CPU-minutes each), of which the five
-planted faults took 497 s and 481 s. Both signoff/elkhorn_core.toml and signoff/elkhorn.toml end in SIGNOFF PASS; signoff/pending
-holds only the project's listed crossing miss and three PDK findings, which signoff does
+clone with an empty HOME and 8 cores, the whole run took 1,221 s of wall time (20 minutes
+21 seconds, about 86 CPU-minutes), of which the spec rows of signoff/elkhorn.toml took
+552 s and its six planted faults 579 s. Both signoff/elkhorn_core.toml and
+signoff/elkhorn.toml end in SIGNOFF PASS. signoff/pending holds the project's listed
+crossing miss, the stretch three-setting bandwidth match, the model's P1dB for setting C at
+ff_hot, the hard macro that is not drawn yet, and three PDK findings, which signoff does
 not judge.
 
 Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
