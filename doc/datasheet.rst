@@ -71,9 +71,11 @@ quad held switched, 26 runs) and are held for every corner. Centre and bandwidth
 of the search. The search aims A and B at 44 MHz held, because the conversion bandwidth
 runs a few percent above the held one and the corners and crossings spread it from about
 -15% to +16% around tt. Setting C aims at 46.5 MHz held. Its fixed losses (inductor,
-switches, off plates) already give 39.8 MHz with the R bank open, and one R step is only
-about 3.6 MHz at tt and 2.9 MHz at ff, 1.98 V, -40 C, high R and C, so a 44 MHz target
-would pick R code 1 and leave about 37 MHz at that crossing. GAIN_LOW opens the
+switches, off plates) already give 39.8 MHz with the R bank open, and R codes 1 and 2 give
+43.5 MHz and 47.1 MHz at tt (ac bench, extracted core, C 16). At ff, 1.98 V, -40 C, high
+R and C one R step is 3.0 MHz: R code 1 there holds 37.48 MHz, under the 37.5 MHz limit,
+and R code 2 holds 40.48 MHz (ac bench on the crossings' configuration, extracted core).
+A 44 MHz target would pick R code 1. GAIN_LOW opens the
 transconductor's degeneration segment in C alone.
 
 ======= ======== ======== ====== ====== ======== ============ ===============
@@ -319,8 +321,8 @@ signoff/pending lists what is not met. It holds the crossing case of section 7 t
 the project's tank_balanced_a row (0.73 to 0.74 against 0.8 at ss devices with low R and
 C, where the conversion bandwidth stays within its limits), the three-setting bandwidth
 match, a stretch row that misses 10% at ss_hot (15.2%, extracted core) and at two hot
-crossings because setting C's fixed inductor and switch losses widen it more than A and B
-as the switches slow down, the model's P1dB for setting C at ff_hot (section 6), the hard
+crossings of ff devices with high R and C (14.3% and 12.2%); at ss_hot C holds 49.2 MHz
+against A's 44.7 MHz and B's 42.3 MHz with every code fixed from tt, the model's P1dB for setting C at ff_hot (section 6), the hard
 macro (elkhorn_macro: the input networks, the core and the IF buffer drawn as one, with
 cases R26 and R28), which is not drawn yet, and three findings in the PDK's files that the
 project cannot change.

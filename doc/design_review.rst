@@ -76,7 +76,9 @@ less than its budget and "minor" otherwise.
        ``conv`` and ``iso``, full sweeps as make targets on the model.
      - The whole CI run on a clean clone with an empty HOME: 1,221 s of wall time and
        about 86 CPU-minutes on 8 cores, the spec rows 552 s and the six planted faults
-       579 s of it, with the three settings in every transient bench.
+       579 s of it, with the three settings in every transient bench. One ``conv`` run at
+       tt on the extracted core, the three settings' transients, took 40 s of wall time
+       on an otherwise idle machine.
    * - R6
      - The spread budget used narrower passive corners than the PDK.
      - minor
@@ -284,7 +286,9 @@ strap resistance added.
        which picks R code 2.
      - ``bw_c`` and ``conv_bw_c`` at every corner, and make crossings: C's held
        bandwidth spans 40.5 MHz to 53.6 MHz and its conversion bandwidth 41.1 MHz to
-       58.3 MHz over corners and crossings, the lowest of each at that crossing.
+       58.3 MHz over corners and crossings, the lowest of each at that crossing. An ac
+       run there with C's R code 1 read 37.48 MHz held, under the 37.5 MHz limit (ac
+       bench on the crossings' configuration, extracted core, outside CI).
    * - R31
      - With eta defined through G and h_in, the model's gain reduces to g_conv |Z| h_buf,
        so G and h_in cancel and serve only the referral of the third-order term.

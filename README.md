@@ -7,7 +7,7 @@ parallel RLC tank per side whose capacitance and resistance are switched banks
 VDD), so one circuit holds a 50 MHz IF bandwidth at three centres. With LO 2.0 GHz,
 setting A converts RF 2.2 GHz to 200 MHz, setting B RF 2.15 GHz to 150 MHz and setting C
 RF 2.25 GHz to 250 MHz. Setting C's tank is left mostly to the inductor and the switches,
-so its gain would run about 4 dB above A's; a degeneration segment in each side of the
+so its gain would run about 4 dB above A's (the plan's estimate); a degeneration segment in each side of the
 transconductor, bypassed by an nfet switch in A and B and opened in C (GAIN_LOW), lowers
 its transconductance by about 2.7 dB to keep its tank swing under the R bank's limit. One
 fixed code per setting is found at the typical corner by a coarse-then-fine search and
