@@ -74,9 +74,9 @@ less than its budget and "minor" otherwise.
      - margin
      - One staircase transient per setting, each setting's transient in one deck for
        ``conv`` and ``iso``, full sweeps as make targets on the model.
-     - The whole CI run on a clean clone with an empty HOME: 1,221 s of wall time and
-       about 86 CPU-minutes on 8 cores, the spec rows 552 s and the six planted faults
-       579 s of it, with the three settings in every transient bench. One ``conv`` run at
+     - Two whole CI runs on a clean clone with an empty HOME: 1,221 s and 1,272 s of
+       wall time and about 86 CPU-minutes each on 8 cores, the spec rows 552 s and 534 s
+       and the six planted faults 579 s and 663 s of them, with the three settings in every transient bench. One ``conv`` run at
        tt on the extracted core, the three settings' transients, took 40 s of wall time
        on an otherwise idle machine.
    * - R6

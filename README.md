@@ -162,9 +162,9 @@ are run by:
     make check
 
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
-clone with an empty HOME and 8 cores, the whole run took 1,221 s of wall time (20 minutes
-21 seconds, about 86 CPU-minutes), of which the spec rows of signoff/elkhorn.toml took
-552 s and its six planted faults 579 s. Both signoff/elkhorn_core.toml and
+clone with an empty HOME and 8 cores, two whole runs took 1,221 s and 1,272 s of wall
+time (about 86 CPU-minutes each), of which the spec rows of signoff/elkhorn.toml took
+552 s and 534 s and its six planted faults 579 s and 663 s. Both signoff/elkhorn_core.toml and
 signoff/elkhorn.toml end in SIGNOFF PASS. signoff/pending holds the project's listed
 crossing miss, the stretch three-setting bandwidth match, the model's P1dB for setting C at
 ff_hot, the hard macro that is not drawn yet, and three PDK findings, which signoff does
