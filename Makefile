@@ -4,6 +4,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/elkhorn.toml
 CORE    := signoff/elkhorn_core.toml
+MACRO   := signoff/elkhorn_macro.toml
 
 .PHONY: all build layout gds test signoff check main budget codes crossings results curves layout-plot ac-plot clean
 
@@ -17,19 +18,21 @@ include mk/ctrl.mk
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT   := $(wildcard layout/*.tcl)
+MACRO_LAYOUT := layout/elkhorn_macro.tcl layout/elkhorn_rfin.tcl layout/elkhorn_loin.tcl layout/elkhorn_ifbuf.tcl
+CORE_LAYOUT  := $(filter-out $(MACRO_LAYOUT),$(wildcard layout/*.tcl))
 
 build: rtl layout
 
-# the drawn core, and its extraction with parallel fingers merged
-layout: build/layout/elkhorn_core_merged.spice
+# the drawn core and the macro around it, each extracted with its parallel
+# fingers merged and its strap resistances added
+layout: build/layout/elkhorn_core_merged.spice build/layout/elkhorn_macro_merged.spice
 
-gds: build/layout/elkhorn_core.gds
+gds: build/layout/elkhorn_macro.gds
 
 ip/elkhorn_cbank.spice: ip/gen_cbank.py
 	python3 ip/gen_cbank.py
 
-build/layout/elkhorn_core.gds: $(LAYOUT) ip/elkhorn_cbank.spice
+build/layout/elkhorn_core.gds: $(CORE_LAYOUT) ip/elkhorn_cbank.spice
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/elkhorn_core.tcl > build/magic_core.log 2>&1 || { cat build/magic_core.log; exit 1; }
 	test -s $@
@@ -37,9 +40,20 @@ build/layout/elkhorn_core.gds: $(LAYOUT) ip/elkhorn_cbank.spice
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC)) > build/magic_cbank.log 2>&1
 	test -s build/layout/elkhorn_cbank.gds
 
+# The macro script loads the drawn core from build/layout and writes the
+# macro's GDS, its abstract and its strap resistances.
+build/layout/elkhorn_macro.gds: build/layout/elkhorn_core.gds $(MACRO_LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/elkhorn_macro.tcl > build/magic_macro.log 2>&1 || { cat build/magic_macro.log; exit 1; }
+	test -s $@
+	test -s build/layout/elkhorn_macro.lef
+
 build/layout/elkhorn_core_merged.spice: build/layout/elkhorn_core.gds scripts/merge_fingers.py $(wildcard ip/*.spice)
 	$(SIGNOFF) extract layout/extract.toml elkhorn_core
 	python3 scripts/merge_fingers.py build/extracted/elkhorn_core.spice build/layout/elkhorn_core_straps.txt $@
+
+build/layout/elkhorn_macro_merged.spice: build/layout/elkhorn_macro.gds scripts/merge_fingers.py $(wildcard ip/*.spice)
+	$(SIGNOFF) extract layout/extract.toml elkhorn_macro
+	python3 scripts/merge_fingers.py --prefix xcore_ build/extracted/elkhorn_macro.spice build/layout/elkhorn_macro_straps.txt $@
 
 # ----------------------------------------------------------------------------
 # tests and sign-off
@@ -49,6 +63,7 @@ test:
 
 signoff: build
 	$(SIGNOFF) run $(CORE)
+	$(SIGNOFF) run $(MACRO)
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
@@ -70,7 +85,7 @@ codes: layout
 results: build
 	python3 scripts/results.py
 
-# layout picture for the datasheet
+# layout pictures for the datasheet
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 

@@ -1,13 +1,8 @@
 * ----------------------------------------------------------------------------
 * mixer.inc    the analog top with its supply and IF loads
 * ----------------------------------------------------------------------------
-.include $ROOT/ip/elkhorn_core.spice
-* The blocks around the core. Where a configuration lists a block as a cell,
-* signoff's copy replaces the one included here.
-.include $ROOT/ip/elkhorn_rfin.spice
-.include $ROOT/ip/elkhorn_loin.spice
+.include $ROOT/benches/macro.inc
 .include $ROOT/ip/elkhorn_ind.spice
-.include $ROOT/ip/elkhorn_ifbuf.spice
 .include $ROOT/ip/elkhorn_mixer.spice
 Xdut   vdd 0 rfp rfn lop lon ifp ifn c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 gain_low elkhorn_mixer
 

@@ -1,21 +1,22 @@
-elkhorn_core start-up after a 20 us supply ramp from zero
+elkhorn_macro start-up after a 20 us supply ramp from zero
 * ----------------------------------------------------------------------------
-* startup.sp    ramped core current over its operating-point value
+* startup.sp    ramped macro current over its operating-point value
 * ----------------------------------------------------------------------------
-* The core returns its tail and every bias branch through VSS, so its ground
+* The macro returns its tail, every bias branch and the IF buffer's sinks
+* through VSS, and each of them is a mirror of the reference, so its ground
 * current stands for the tail. The quad current comes in through the tank
 * pins, which the bench ties to the supply through ammeters.
 
-.include $ROOT/ip/elkhorn_core.spice
+.include $ROOT/benches/macro.inc
 
 * ----------------------------------------------------------------------------
-* core with its input networks, codes low
+* macro with its inputs terminated, codes low
 * ----------------------------------------------------------------------------
 .subckt startup_core VDD GROUND QUAD
-Xrfin  rfp rfn rfgp rfgn vbrf 0                     elkhorn_rfin
-Xloin  lop lon logp logn vblo 0                     elkhorn_loin
-Xcore  VDD GROUND tankp tankn rfgp rfgn logp logn vbrf vblo nb
-+      0 0 0 0 0 0 0 0 0 0 0 0                      elkhorn_core
+Xmacro VDD GROUND rfp rfn lop lon ifp ifn tankp tankn logp logn vblo rfgp rfgn
++      0 0 0 0 0 0 0 0 0 0 0 0                      elkhorn_macro
+Cifp   ifp  0  1p
+Cifn   ifn  0  1p
 Rrfp   rfp  0  50
 Rrfn   rfn  0  50
 Rlop   lop  0  50

@@ -4,18 +4,16 @@ switching: conversion transconductance and third-order term in A and C, LO runni
 * ----------------------------------------------------------------------------
 * The tank nodes are held at the supply by the sense sources vsp and vsn, so
 * the IF current that the quad delivers is measured with no tank in the way.
-.include $ROOT/ip/elkhorn_core.spice
-.include $ROOT/ip/elkhorn_rfin.spice
-.include $ROOT/ip/elkhorn_loin.spice
+.include $ROOT/benches/macro.inc
 .include $ROOT/benches/codes.inc
 .include $ROOT/benches/sources.inc
 Vdd    vdd  0  {vdd}
 Vsel   sel  0  0
 
-Xrfin  rfp rfn rfg_p rfg_n vb_rf 0                 elkhorn_rfin
-Xloin  lop lon log_p log_n vb_lo 0                 elkhorn_loin
-Xcore  vdd 0 outp outn rfg_p rfg_n log_p log_n vb_rf vb_lo nb
-+      c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 gain_low   elkhorn_core
+Xdut   vdd 0 rfp rfn lop lon ifp ifn outp outn log_p log_n vb_lo rfg_p rfg_n
++      c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 gain_low   elkhorn_macro
+Cifp   ifp  0  1p
+Cifn   ifn  0  1p
 Vsp    vdd  outp  0
 Vsn    vdd  outn  0
 

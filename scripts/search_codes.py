@@ -7,7 +7,7 @@ quad held switched: C first for the centre, then R for the bandwidth.
 
 Under signoff the models and cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST; run alone (make codes) it loads the kit's typical models and
-the schematics under ip/ with the extracted core. With --write it writes ip/codes.spice and
+the inductor's model with the extracted macro. With --write it writes ip/codes.spice and
 rtl/elkhorn_codes.svh. It exits non-zero when no code meets its targets."""
 
 import os
@@ -35,9 +35,9 @@ BANDWIDTH_TOLERANCE = 0.10
 # two shared coarse runs, then three C candidates, two coarse R runs and three
 # R candidates a setting
 MAX_RUNS = 26
-CELLS = ["elkhorn_rfin", "elkhorn_loin", "elkhorn_ifbuf", "elkhorn_ind"]
-# the drawn core, extracted and with its fingers merged (make layout)
-CORE = ROOT / "build" / "layout" / "elkhorn_core_merged.spice"
+CELLS = ["elkhorn_ind"]
+# the drawn macro, extracted and with its fingers merged (make layout)
+MACRO = ROOT / "build" / "layout" / "elkhorn_macro_merged.spice"
 
 
 class SearchError(RuntimeError):
@@ -56,9 +56,9 @@ class Runner:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-            if not CORE.exists():
-                raise SearchError(f"{CORE} is missing: run make layout first")
-            cells = "".join(f'.include "{ROOT}/ip/{cell}.spice"\n' for cell in CELLS) + f'.include "{CORE}"\n'
+            if not MACRO.exists():
+                raise SearchError(f"{MACRO} is missing: run make layout first")
+            cells = "".join(f'.include "{ROOT}/ip/{cell}.spice"\n' for cell in CELLS) + f'.include "{MACRO}"\n'
             self.header = f".lib {kit} tt\n.temp 27\n.param vdd=1.8\n{cells}"
             self.vdd = 1.8
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -76,7 +76,6 @@ class Runner:
         deck = "\n".join([
             f"search run C {c_code} R {r_code} GAIN_LOW {gain_low}",
             self.header,
-            f'.include "{ROOT}/ip/elkhorn_core.spice"',
             f'.include "{ROOT}/ip/elkhorn_mixer.spice"',
             "Xdut vdd 0 rfp rfn lop lon ifp ifn c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 gain_low elkhorn_mixer",
             "Cifp ifp 0 1p", "Cifn ifn 0 1p",

@@ -48,3 +48,25 @@ def test_missing_bank_is_an_error():
     lines, _, _ = merge_fingers.merge(CASE.replace("xcbn_", "other_"))
     with pytest.raises(ValueError):
         merge_fingers.add_straps(lines, STRAPS)
+
+
+def test_straps_follow_the_core_inside_the_macro():
+    lines, _, _ = merge_fingers.merge(CASE.replace("xcb", "xcore_xcb"))
+    lines, moved = merge_fingers.add_straps(lines, STRAPS, prefix="xcore_")
+    assert moved == {"p": [1, 1], "n": [1, 1]}
+    assert devices(lines)["X5"].split()[1] == "VSS_bankp"
+
+
+def test_pin_straps_put_the_tank_nodes_behind_the_pins():
+    lines, _, _ = merge_fingers.merge(CASE)
+    lines, _ = merge_fingers.add_straps(lines, STRAPS)
+    lines = merge_fingers.add_pin_straps(lines, {"pin_outp": 0.07, "pin_outn": 0.06})
+    assert lines[1].split()[1:] == ["elkhorn_core", "VDD", "VSS", "OUTP", "OUTN"]
+    assert "Rpin_outp OUTP OUTP_tank 0.0700" in lines
+    assert "Rpin_outn OUTN OUTN_tank 0.0600" in lines
+    assert "Rstrap_outp OUTP_tank OUTP_bank 0.1300" in lines
+    assert "C0 OUTP_tank VSS 1.5f" in lines
+    assert devices(lines)["X0"].split()[1] == "OUTP_tank"
+    # the pins keep nothing but their run
+    body = [line for line in lines[2:] if not line.startswith("Rpin_")]
+    assert not any({"OUTP", "OUTN"} & set(line.split()) for line in body)
