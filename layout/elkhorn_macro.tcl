@@ -14,6 +14,11 @@ foreach block {elkhorn_rfin elkhorn_loin elkhorn_ifbuf} {
 set out build/layout
 source $out/elkhorn_core_shapes.tcl
 
+# The core comes in from its own GDS, kept as written, so that the macro holds
+# exactly the core that its configuration signs off.
+gds readonly true
+gds read $out/elkhorn_core.gds
+
 namespace eval macro {
     # sheet resistance (ohm per square), sky130A.tech
     variable sheet {m4 0.047 m5 0.029}
@@ -122,8 +127,6 @@ foreach block {elkhorn_rfin elkhorn_loin elkhorn_ifbuf} {
     draw_$block
     set macro::dimension($block) [macro::size $block]
 }
-addpath $out
-load elkhorn_core
 load elkhorn_macro -force
 snap internal
 
@@ -386,8 +389,9 @@ namespace eval macro {
     rect m3 $rx0 $ty0 $tx1 $ty1
     lassign [pin elkhorn_loin VSS 1] lx0 ly0 lx1 ly1
     set tie_layer [layer elkhorn_loin VSS]
-    rect $tie_layer $lx0 [expr {$ty1 - 1.0}] $lx1 $ly1
-    stack $tie_layer m3 $lx0 [expr {$ty1 - 1.0}] $lx1 $ty1
+    rect m3 $lx0 [expr {$ty1 - 1.0}] $lx1 [expr {$ty1 + 2.0}]
+    stack $tie_layer m3 $lx0 [expr {$ty1 + 0.5}] $lx1 [expr {$ty1 + 2.0}]
+    rect $tie_layer $lx0 [expr {$ty1 + 0.5}] $lx1 $ly1
 
     # ------------------------------------------------------------------------
     # supply and control pins out to the edges
@@ -426,12 +430,6 @@ namespace eval macro {
 # output
 # ----------------------------------------------------------------------------
 load elkhorn_macro
-foreach cell [cellname list allcells] {
-    if {$cell ni {"(UNNAMED)" elkhorn_core}} {
-        cellname filepath $cell $out
-    }
-}
-writeall force
 gds write $out/elkhorn_macro.gds
 lef write $out/elkhorn_macro.lef -hide
 

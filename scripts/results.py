@@ -3,7 +3,7 @@
 # results.py    schematic and extracted figures at the five corners
 # ----------------------------------------------------------------------------
 """Run each bench of signoff/elkhorn.toml at the five corners, once on the
-schematic (--schematic) and once on the extracted core, and write
+schematic (--schematic) and once on the extracted macro, and write
 doc/results.rst (make results). A bench that prints no figure stops the run."""
 
 import re
@@ -107,8 +107,8 @@ def main():
             "Results at the five corners", "===========================", "",
             "Each cell gives the schematic figure, then the extracted one, from",
             f"``signoff sim {CONFIG} BENCH --corner {','.join(corners)}`` with and without",
-            "``--schematic``. The extracted view is the drawn core's Magic extraction with its fingers",
-            "merged and its strap resistance added; the blocks around the core are schematic.",
+            "``--schematic``. The extracted view is the drawn macro's Magic extraction with its fingers",
+            "merged and its strap resistances added; only the inductor model is a schematic.",
             "Where a bench runs mismatch samples, the range over the samples is given, worst first.", ""]
     views = {}
     for bench in FIGURES:
@@ -125,7 +125,7 @@ def main():
         rows.append(row)
     text += ["Electrical characteristics", "--------------------------", "",
              "The following table gives each figure as schematic / extracted / model. The model",
-             "column is the model bench on the extracted core's block decks at that corner.", ""]
+             "column is the model bench on the extracted macro's block decks at that corner.", ""]
     text += table(["figure", "limit"] + corners, rows)
 
     for bench, names in FIGURES.items():
