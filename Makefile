@@ -6,7 +6,7 @@ CONFIG  := signoff/elkhorn.toml
 CORE    := signoff/elkhorn_core.toml
 MACRO   := signoff/elkhorn_macro.toml
 
-.PHONY: all build layout gds test signoff check main budget codes crossings results curves layout-plot ac-plot clean
+.PHONY: all build layout gds test signoff signoff-core signoff-macro signoff-main check main budget codes crossings results curves layout-plot ac-plot clean
 
 all: build
 
@@ -61,9 +61,17 @@ build/layout/elkhorn_macro_merged.spice: build/layout/elkhorn_macro.gds scripts/
 test:
 	python3 -m pytest -q tests
 
+# The three configurations run at once; each prints its report when it ends.
 signoff: build
+	$(MAKE) --no-print-directory -j3 --output-sync=target signoff-core signoff-macro signoff-main
+
+signoff-core:
 	$(SIGNOFF) run $(CORE)
+
+signoff-macro:
 	$(SIGNOFF) run $(MACRO)
+
+signoff-main:
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff

@@ -28,17 +28,20 @@ architecture follows section 2.3 of "CMOS Wide Tuning Gilbert Mixer with Control
 Bandwidth in Upcoming RF Front End for Multi-Band Multi-Standard Applications" (J. Ren,
 2022), and the coarse-then-fine code search follows its sections 3.1 and 3.2.
 
-The core (reference and tail mirror, transconductor, bleed, quad, both C banks and both R
-banks) is drawn by layout/elkhorn_core.tcl from the PDK's device generators. Every row of
-the specification is signed off on its Magic extraction, with parallel fingers merged and
-the strap resistance computed from the drawn shapes added. The input networks, the IF
-buffer, the inductor model and the control logic stay schematic.
+The whole mixer but its inductors is one hard macro, elkhorn_macro: the RF and LO input
+networks, the core (reference and tail mirror, transconductor, bleed, quad, both C banks
+and both R banks) and the IF buffer, drawn by layout/elkhorn_macro.tcl and
+layout/elkhorn_core.tcl from the PDK's device generators. The tank nets OUTP and OUTN are
+pins of the macro, and the two inductors outside it stay a lumped model, since the PDK has
+no inductor model. Every row of the specification is signed off on the macro's Magic
+extraction, with parallel fingers merged and the strap resistances computed from the drawn
+shapes added. The control logic is synthesised apart and runs in the benches through
+d_cosim.
 
 A Python model (elkhorn/model.py) gives gain, centre, bandwidth, noise, compression and
 IIP3 from block simulations of the same corner, and is compared with a transistor
 conversion run at every corner. Each figure below names the run and the view that made it:
-schematic, extracted (the drawn core's extraction with the schematic blocks around it) or
-model.
+schematic, extracted (the drawn macro's extraction with the inductor model) or model.
 
 2. Ports
 --------
@@ -58,7 +61,8 @@ SETTING[1:0]   input     0 selects A, 1 selects B, 2 selects C, 3 is reserved
 SETTING_ERROR  output    high while the reserved setting is applied
 ============== ========= ==================================================================
 
-The control logic drives the core's bank codes C_CODE[5:0] and R_CODE[4:0] and the gain
+The tank pins OUTP and OUTN of the macro each take one 40 nH inductor to VDD (section 8
+lists every pin of the macro). The control logic drives the core's bank codes C_CODE[5:0] and R_CODE[4:0] and the gain
 step's GAIN_LOW, which is high in setting C alone. Each leaves the logic through a
 sky130_fd_sc_hd__buf_2 powered from VDD, and inside the transconductor an inverter turns
 GAIN_LOW into the gate of the two bypass switches.
@@ -66,24 +70,26 @@ GAIN_LOW into the gate of the two bypass switches.
 3. Settings
 -----------
 
-The codes below were found by ``make codes`` at tt on the extracted core (AC runs with the
-quad held switched, 26 runs) and are held for every corner. Centre and bandwidth are those
-of the search. The search aims A and B at 44 MHz held, because the conversion bandwidth
+The codes below were found by the code search at tt on the extracted macro (AC runs with
+the quad held switched, 26 runs; ``signoff sim signoff/elkhorn.toml search --corner tt``,
+which found the committed codes) and are held for every corner. Centre and bandwidth are
+those of the search. The search aims A and B at 44 MHz held, because the conversion bandwidth
 runs a few percent above the held one and the corners and crossings spread it from about
 -15% to +16% around tt. Setting C aims at 46.5 MHz held. Its fixed losses (inductor,
-switches, off plates) already give 39.8 MHz with the R bank open, and R codes 1 and 2 give
-43.5 MHz and 47.1 MHz at tt (ac bench, extracted core, C 16). At ff, 1.98 V, -40 C, high
-R and C one R step is 3.0 MHz: R code 1 there holds 37.48 MHz, under the 37.5 MHz limit,
-and R code 2 holds 40.48 MHz (ac bench on the crossings' configuration, extracted core).
+switches, off plates) already give 39.6 MHz with the R bank open, and R codes 1 and 2 give
+43.1 MHz and 46.7 MHz at tt (the search's own runs at C 16, extracted macro). At ff,
+1.98 V, -40 C, high R and C one R step was 3.0 MHz on the drawn core with schematic blocks
+around it: R code 1 there held 37.48 MHz, under the 37.5 MHz limit, and R code 2 held
+40.48 MHz (ac bench on the crossings' configuration, extracted core).
 A 44 MHz target would pick R code 1. GAIN_LOW opens the
 transconductor's degeneration segment in C alone.
 
 ======= ======== ======== ====== ====== ======== ============ ===============
 Setting RF (GHz) IF (MHz) C code R code GAIN_LOW Centre (MHz) Bandwidth (MHz)
 ======= ======== ======== ====== ====== ======== ============ ===============
-A       2.2      200      27     4      0        200.8        44.3
-B       2.15     150      52     10     0        150.1        43.9
-C       2.25     250      16     2      1        250.2        47.1
+A       2.2      200      27     4      0        199.7        44.2
+B       2.15     150      52     10     0        149.7        43.9
+C       2.25     250      16     2      1        248.1        46.7
 ======= ======== ======== ====== ====== ======== ============ ===============
 
 Each side of the transconductor carries ten 104 ohm res_high_po legs (10.4 ohm) from the
@@ -241,36 +247,66 @@ specification's two-setting match stays at or under 5.5%.
 8. Layout
 ---------
 
-The core measures 510 um by 277 um (141,449 um2, signoff's ``elkhorn_core.area_um2``).
-The C banks flank a centre column that holds, from the bottom, the reference and tail
-mirror, the transconductor with its gain step, the drain channel and the quad; the R banks
-sit above the C banks, and the bleed sits between them above the R-bank code tracks, its
-drain outputs brought down beside the quad into the drain channel. The transconductor
-holds the pair, two rows of twenty degeneration legs (the fixed legs above, the gain-step
-segment below, both interleaved P N N P), the bypass switches split into units under their
-own side's legs, and the bypass gate inverter. A VSS strap on met3, met4 and met5 runs
-under the whole core and carries each bank's switch return, and the C-bank code lines run
-under it on met2. Each tank side reaches its C bank's OUT strap on met4 and met5. The
+The whole mixer but its two inductors is one hard macro, elkhorn_macro, 522 um by 418 um
+(217,960 um2, signoff's ``elkhorn_macro.area_um2``). layout/elkhorn_macro.tcl reads the
+drawn core's GDS, draws the RF and LO input networks and the IF buffer from their own Tcl
+files and joins them with straps. The RF network hangs below the core's VSS strap under
+the transconductor, and each gate reaches its pin by a met1 trunk down the gap beside the
+transconductor, 4.7 um wide. The IF buffer sits on the supply rail on the core's centre
+line, and the LO network above it, turned over, so that its gate pins face the core. The
+quad's gate pins lie under the tank straps, so each gate rises on met3 clear of the strap,
+steps up to met5 and climbs past the buffer's side to the LO network. Both networks are a
+2 by 2 array of 22.2 um MIM units a side, with the two sides mirrored, and the buffer's
+followers sit in one row with dummies at both ends and its sinks, 40/1 mirrors of the
+core's tail unit on NB, in two rows above them. Each tank pin strap rises from the core's
+tank strap to the top edge, 48.1 um wide on met5 and joined by met4 above the C banks,
+and the tank pins OUTP and OUTN are labelled on met5 at that edge. The buffer taps each
+strap on met3. The C-code pins leave at the bottom edge on met1 and the R-code pins at the
+left edge, and a met4 riser at the left edge brings VSS up to the buffer's sinks. The
 picture below is made by ``make layout-plot`` (scripts/plot_layout.py) from
-build/layout/elkhorn_core.gds.
+build/layout/elkhorn_macro.gds.
 
 .. image:: layout.png
 
-The core passes the PDK's KLayout deck and Magic's full rules, and LVS matches, in
-``signoff run signoff/elkhorn_core.toml``. Magic extracts 2,011 MOSFET fingers, 126 MIM
-units, 126 resistors and 608 wiring capacitors; scripts/merge_fingers.py merges the
-fingers into 123 devices. The layout script computes each tank side's strap resistance
-from its drawn shapes: 0.072 ohm from the quad to the bank, 0.065 ohm along the bank's OUT
-strap and 0.050 ohm for half the return between the banks, 0.188 ohm a side against the
-0.2 ohm budget. These go into the extracted netlist as resistors. The script also gives
-the bypass switches' drain and source straps, 0.036 ohm (P side) and 0.028 ohm (N side),
-which the straps bench prints; they stay out of the extracted netlist, beside the
-switch's own 1.2 ohm to 1.7 ohm.
+The macro's pins are listed in the following table. Magic's abstract of the macro,
+written with its inside hidden as obstruction, is build/layout/elkhorn_macro.lef.
+
+===================== ====== ==================================================
+Pin                   Layer  Place
+===================== ====== ==================================================
+VDD, VSS              met3   left edge, on the supply rail and the VSS strap
+RFP, RFN              met4   bottom edge, the RF network's top plates
+LOP, LON              met4   top edge, the LO network's top plates
+IFP, IFN              met4   top edge, beside the tank pins
+OUTP, OUTN            met5   top edge, to the inductors
+C5 to C0, GAIN_LOW    met1   bottom edge
+R4 to R0              met1   left edge
+LOG_P, LOG_N          met5   inside, on the LO gate risers (held benches)
+VB_LO                 met4   inside, on the LO bias line (held benches)
+RFG_P, RFG_N          met1   inside, on the RF gate trunks (the model's gm deck)
+===================== ====== ==================================================
+
+The macro passes the PDK's KLayout deck and Magic's full rules, LVS matches and the
+abstract passes signoff's lef check, in ``signoff run signoff/elkhorn_macro.toml``. Magic
+extracts 2,123 MOSFET fingers, 142 MIM units, 130 resistors and 726 wiring capacitors;
+scripts/merge_fingers.py merges the fingers into 127 devices. The core's layout script
+computes each tank side's capacitor path from its drawn shapes: 0.072 ohm from the quad to
+the bank, 0.065 ohm along the bank's OUT strap and 0.050 ohm for half the return between
+the banks, 0.188 ohm a side against the 0.2 ohm budget. The macro's script computes the
+run from the middle of each tank strap up to its pin, 0.056 ohm a side against the project
+row's 0.1 ohm. These go into the extracted netlist as resistors. The script also gives the
+bypass switches' drain and source straps, 0.036 ohm (P side) and 0.028 ohm (N side), which
+the straps bench prints; they stay out of the extracted netlist, beside the switch's own
+1.2 ohm to 1.7 ohm.
+
+The drawn core alone measures 510 um by 277 um (141,449 um2) and keeps its own sign-off,
+``signoff run signoff/elkhorn_core.toml``, with its held AC bench on its own extraction.
 
 Magic counts the overlap of each MIM unit's met4 contact plate over its met3 bottom plate
 as wiring capacitance (about 25 fF a unit), which the device model already holds. The
-codes are searched on the extracted core, so the signed-off centres include it; the
-silicon centre may lie up to about 2.5% higher.
+codes are searched on the extracted macro, so the signed-off centres include it; the
+silicon centre may lie up to about 2.5% higher. The same extraction puts 0.187 pF
+between each input network's input and gate nets on top of its 4 pF of MIM.
 
 9. Response
 -----------

@@ -16,10 +16,10 @@ the whole ``signoff run``, with first-cut transistors and estimated wire loads. 
 R11 to R20 came from runs at crossings of the specification's ranges and from a reading of
 the repair plan, and are covered on the drawn core's extraction unless the row says
 otherwise. R21 to R25 came from the model's block decks and the degeneration fault, and are
-covered on the extracted core. R27 and R29 to R32 came from a fresh reading of the plan for
-setting C and the drawn macro, and from reading the landed documents; R26 and R28 belong to
-the drawn macro, which is not built yet, and stay listed in signoff/pending under
-``macro``.
+covered on the extracted core. R26 to R30 came from a fresh reading of the plan for
+setting C and the drawn macro, and R31 and R32 from reading the landed documents. From R26
+on, every row is covered on the drawn macro's extraction, where only the inductor model
+stays a schematic.
 
 2. Findings
 -----------
@@ -256,14 +256,39 @@ strap resistance added.
      - minor
      - The sweep runs to 1.8 V.
      - ``model`` at ff_cold (gm_headroom_v).
+   * - R26
+     - Once the LO network is inside the extracted macro, the held benches' sources on
+       ``xdut.log_p`` and ``xdut.log_n`` drive new, unconnected nodes and leave the quad
+       balanced, so the held figures are mismatch alone.
+     - blocks
+     - LOG_P, LOG_N and VB_LO (and the transconductor's gates RFG_P and RFG_N, for the
+       model's gm deck) are labelled pins of elkhorn_macro, checked by LVS, and
+       elkhorn_mixer joins them to nets of its own. Each setting's held gain has a floor.
+     - Project rows ``held_gain_a`` (at least 10 dB), ``held_gain_b`` (5 dB) and
+       ``held_gain_c`` (10 dB) on the ac bench at every corner. A what-if ac run at tt
+       on the extracted macro with the holds moved to unconnected nodes read -49.4 dB,
+       -56.0 dB and -45.2 dB, while its centre A still read 188.9 MHz, inside its limits.
    * - R27
      - With three settings the code search needs up to 26 AC runs (two shared coarse
        runs, then three C candidates, two coarse R runs and three R candidates a
        setting), over its limit of 24.
      - blocks
      - The run limit is 26, still a count.
-     - ``search_codes`` at tt: the search on the extracted core used 26 runs and found
-       C 16, R 2 for setting C (250.2 MHz, 47.1 MHz held), equal to the committed codes.
+     - ``search_codes`` at tt: the search on the extracted macro used 26 runs and found
+       C 16, R 2 for setting C (248.1 MHz, 46.7 MHz held), equal to the committed codes
+       (``signoff sim signoff/elkhorn.toml search --corner tt``).
+   * - R28
+     - The run from each tank node to an edge pin is in series with the inductor and
+       adds R/(2 pi L), 4.0 MHz per ohm, in every setting, on top of the capacitor path's
+       0.188 ohm of its 0.2 ohm budget.
+     - blocks
+     - Each tank pin strap rises from the core's tank strap to the top edge on met5,
+       joined by met4 above the C banks, 48.1 um wide. The capacitor path keeps its
+       0.2 ohm a side, and the pin run has its own limit of 0.1 ohm a side. The buffer's
+       tap carries only gate current and is left out. Both go into the merged netlist as
+       resistors.
+     - ``strap_resistance`` (0.188 ohm) and ``tank_pin_resistance`` (0.056 ohm) on the
+       straps bench, from layout/elkhorn_core.tcl and layout/elkhorn_macro.tcl.
    * - R29
      - Setting C's tank is about 400 ohm at ff_cold against A's 247 ohm, so it swings
        about 4 dB more; a run with C's codes and no gain step read a -14 dBm tank peak of

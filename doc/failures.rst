@@ -262,3 +262,37 @@ that as not caught. The ac bench now sweeps to 1 GHz in the same 1 MHz steps, so
 unfaulted figures are unchanged; on the faulted copies centre_a reads 146.9 MHz at tt
 (bit order) and 259.9 MHz at ff_cold (bit weight), both outside 170 MHz to 230 MHz
 (``signoff sim signoff/elkhorn.toml ac`` on each faulted copy's extraction).
+
+26. The macro read the core back from its Magic files
+-----------------------------------------------------
+
+The first DRC of the macro, with stand-in blocks around the core, reported thousands of
+errors inside the core (poly.1a, li.1, ct.1_b, licon.9 and more) and none in the new
+wiring. The macro script had loaded the core from the .mag files that the core script
+writes, and the GDS that Magic wrote from them was not the core's own GDS. The script now
+reads build/layout/elkhorn_core.gds with ``gds readonly true``, so the macro holds exactly
+the cells that signoff/elkhorn_core.toml signs off, and the next DRC passed.
+
+27. The LO network's substrate tie reached into the buffer
+----------------------------------------------------------
+
+The LO network's VSS pin was first tied down onto the IF buffer's VSS bar by a met1 to met3
+stack that reached 1 um inside the buffer, where it met the buffer's tap ring: met1
+spacing (m1.2) and via1 and via2 shape errors. The stack now sits just above the buffer's
+edge, and only met3 reaches down onto the bar.
+
+28. Follower dummies that shared the drain stripe
+-------------------------------------------------
+
+In the IF buffer's first drawing each follower's end dummy shared the outer VDD stripe,
+so the dummies were devices from VDD to VSS and not shorted ones. LVS drops only shorted
+dummies, and counted 5 devices against the schematic's 4. Each dummy now has its own
+diffusion, tied to VSS alone.
+
+29. A second GDS write dropped the resistor's rpm layer
+-------------------------------------------------------
+
+Writing a second GDS in one Magic session lost the rpm layer (86/20) of the res_high_po
+subcell that the two input networks share, so it extracted as res_generic_po and LVS
+failed. Each block check writes its GDS in a session of its own, and the macro script
+writes its GDS once.

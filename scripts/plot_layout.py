@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_layout.py    picture of the drawn core for the datasheet
+# plot_layout.py    picture of the drawn macro for the datasheet
 # ----------------------------------------------------------------------------
-"""Render build/layout/elkhorn_core.gds (make layout) with the kit's layer
+"""Render build/layout/elkhorn_macro.gds (make layout) with the kit's layer
 properties to doc/layout.png. Needs the klayout module ($PYTHON_EXE)."""
 
 import os
@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "elkhorn_core.gds"
+GDS = ROOT / "build" / "layout" / "elkhorn_macro.gds"
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 OUTPUT = ROOT / "doc" / "layout.png"
 
@@ -28,7 +28,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(str(OUTPUT), 900, 520)
+    view.save_image(str(OUTPUT), 700, 560)
     print(f"plot_layout: wrote {OUTPUT.relative_to(ROOT)}")
     return 0
 

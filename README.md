@@ -11,22 +11,25 @@ so its gain would run about 4 dB above A's (the plan's estimate); a degeneration
 transconductor, bypassed by an nfet switch in A and B and opened in C (GAIN_LOW), lowers
 its transconductance by about 2.7 dB to keep its tank swing under the R bank's limit. One
 fixed code per setting is found at the typical corner by a coarse-then-fine search and
-held in the control logic. There is no per-die trim. The core is drawn in Magic from the
-PDK's device generators and signed off on its extraction.
+held in the control logic. There is no per-die trim. The whole mixer but its two
+inductors is one hard macro, elkhorn_macro (the RF and LO input networks, the core and the
+IF buffer), drawn in Magic from the PDK's device generators, with the tank nets OUTP and
+OUTN brought out as pins for the inductors. Every row is signed off on the macro's
+extraction, and only the inductor model is simulated from a schematic.
 
 ```
                  VDD ─────────┬────────────────────────┬──────────
-                        40 nH pi model           40 nH pi model        outside core
-                              │ outp                   │ outn
-  ╔═══════════════════════════╪════════════════════════╪════════════════╗
-  ║  R bank (res_high_po, pfet_01v8 switches at VDD)   x2               ║
-  ║  C bank (cap_mim_m3_1, nfet_01v8 switches to VSS)  x2               ║──► IF buffer ──► IFP, IFN
-  ║  switching quad ◄── log_p, log_n ◄───── LO input network ◄── LOP, LON
-  ║  PMOS bleed, 60% of each side's current past the quad               ║
-  ║  transconductor, gain step ◄── rfg_p, rfg_n ◄── RF input network ◄── RFP, RFN
-  ║  tail mirror and constant-gm reference (res_high_po)                ║
-  ╚═════════════════════════▲═══════════════════════════════════════════╝
-                            │ C_CODE[5:0], R_CODE[4:0], GAIN_LOW
+                        40 nH pi model           40 nH pi model        outside the macro
+                              │ OUTP                   │ OUTN
+  ╔═ elkhorn_macro ═══════════╪════════════════════════╪══════════════════════════════╗
+  ║  R bank (res_high_po, pfet_01v8 switches at VDD)   x2                              ║
+  ║  C bank (cap_mim_m3_1, nfet_01v8 switches to VSS)  x2  ──► IF buffer ──────────────╫──► IFP, IFN
+  ║  switching quad ◄── LOG_P, LOG_N ◄── LO input network ◄────────────────────────────╫─── LOP, LON
+  ║  PMOS bleed, 60% of each side's current past the quad                              ║
+  ║  transconductor, gain step ◄── RFG_P, RFG_N ◄── RF input network ◄─────────────────╫─── RFP, RFN
+  ║  tail mirror and constant-gm reference (res_high_po)                               ║
+  ╚═════════════════════════▲══════════════════════════════════════════════════════════╝
+                            │ C5 to C0, R4 to R0, GAIN_LOW
   CLK, RST_N, SETTING[1:0] ─► elkhorn_ctrl ─► SETTING_ERROR
 ```
 
@@ -146,18 +149,21 @@ with the sky130hd platform, Python 3 with numpy and pytest, and the SKY130 PDK u
 means that all that failed is on the pending list.
 
 `make build` compiles the control logic, draws the core with Magic (layout/elkhorn_core.tcl,
-which sources one Tcl file per block), extracts it through `signoff extract` and writes the
-netlist that both configurations simulate: Magic's extraction with its parallel fingers
-merged and the strap resistance computed from the drawn shapes added
-(scripts/merge_fingers.py). GDS, .mag files and netlists stay under build/.
+which sources one Tcl file per block), then the macro around it (layout/elkhorn_macro.tcl,
+which reads the core's GDS, sources the input networks' and the IF buffer's Tcl files and
+writes the macro's GDS and its abstract), extracts both through `signoff extract` and
+writes the netlists that the configurations simulate: Magic's extraction with its parallel
+fingers merged and the strap resistances computed from the drawn shapes added
+(scripts/merge_fingers.py). `make gds` draws the two GDS files alone. GDS, LEF, .mag
+files and netlists stay under build/.
 
 The whole circuit at the typical corner, with its control logic running in ngspice
 through d_cosim, is run and its results printed by:
 
     make main
 
-The tests (pytest, then `signoff run` on signoff/elkhorn_core.toml and signoff/elkhorn.toml)
-are run by:
+The tests (pytest, then `signoff run` on signoff/elkhorn_core.toml, signoff/elkhorn_macro.toml
+and signoff/elkhorn.toml, the three at once) are run by:
 
     make check
 
@@ -176,7 +182,7 @@ model figures at the five corners to doc/results.rst (the two took 39 and 66 min
 started together on 8 cores), `make curves`
 runs the model at the five corners and writes its compression and gain curves
 (doc/model_curves.rst and two plots), `make budget` writes the error budget
-(doc/error_budget.rst), `make codes` repeats the code search on the extracted core and
+(doc/error_budget.rst), `make codes` repeats the code search on the extracted macro and
 writes ip/codes.spice and rtl/elkhorn_codes.svh, `make layout-plot` and `make ac-plot` draw
 the datasheet's pictures, and `make logic` and `make flow` run the control logic's bench and
 its stock OpenROAD flow.
@@ -186,13 +192,13 @@ its stock OpenROAD flow.
 | Folder | Contents |
 |--------|----------|
 | ip/ | one SPICE subcircuit per block, the C bank's generator, the generated bank codes |
-| layout/ | the core's Magic Tcl script, one file per block, the extraction configuration |
+| layout/ | the macro's and the core's Magic Tcl scripts, one file per block, the extraction configuration |
 | rtl/ | elkhorn_ctrl and its generated code table |
 | tb/ | the control logic's self-checking bench and reset test |
 | benches/ | ngspice decks of the sign-off benches |
 | elkhorn/ | raw-file reader, measurements, the benches' post-processing and the model |
 | scripts/ | error budget, code search, finger merge, crossings, results, model curves, logic bench, flow, plots |
-| signoff/ | both sign-off configurations, the locked limits, the pending list |
+| signoff/ | the three sign-off configurations, the locked limits, the pending list |
 | crossings/ | the configuration of the crossings, which CI does not run |
 | tests/ | pytest tests, test cases and planted faults |
 | doc/ | datasheet, results, crossings, error budget, design review, design failures |
