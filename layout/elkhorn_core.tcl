@@ -7,6 +7,7 @@
 # build/layout/elkhorn_core_straps.txt (strap resistances from the drawn shapes).
 
 set here [file dirname [file normalize [info script]]]
+source $here/elkhorn_wiring.tcl
 foreach block {elkhorn_tail elkhorn_bleed elkhorn_gm elkhorn_quad elkhorn_cbank elkhorn_rbank} {
     source $here/$block.tcl
 }
@@ -34,39 +35,12 @@ namespace eval core {
 # ----------------------------------------------------------------------------
 # drawing helpers
 # ----------------------------------------------------------------------------
-proc core::grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc core::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
-
-# a via between two metals over a rectangle, with both metals grown round it
-proc core::via {upper x0 y0 x1 y1} {
-    set lower [dict get {m2 m1 m3 m2 m4 m3 m5 m4} $upper]
-    set cutlayer [dict get {m2 via1 m3 via2 m4 via3 m5 via4} $upper]
-    set inset [dict get {m2 0.06 m3 0.1 m4 0.1 m5 0.2} $upper]
-    rect $lower $x0 $y0 $x1 $y1
-    rect $upper $x0 $y0 $x1 $y1
-    rect $cutlayer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-}
-
-proc core::stack {from to x0 y0 x1 y1} {
-    set order {m1 m2 m3 m4 m5}
-    for {set i [expr {[lsearch $order $from] + 1}]} {$i <= [lsearch $order $to]} {incr i} {
-        via [lindex $order $i] $x0 $y0 $x1 $y1
-    }
+namespace eval core {
+    namespace import ::wiring::grid ::wiring::rect ::wiring::via ::wiring::stack ::wiring::size ::wiring::place
 }
 
 proc core::label_port {name layer x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    label $name c $layer
-    port make $index
+    wiring::label_port $name $layer $x0 $y0 $x1 $y1 $index
     shape $name $layer $x0 $y0 $x1 $y1
 }
 
@@ -87,26 +61,6 @@ proc core::strap {name layers length width} {
     set ohms [expr {$length / $width / $conductance}]
     lappend straps $name $ohms
     return $ohms
-}
-
-proc core::size {cell} {
-    load $cell
-    select top cell
-    set scale 200.0
-    lassign [box values] x0 y0 x1 y1
-    return [list [expr {($x1 - $x0) / $scale}] [expr {($y1 - $y0) / $scale}]]
-}
-
-# place a block with its lower-left corner at (x, y); mirrored blocks keep it
-proc core::place {cell instance x y {orientation ""}} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    if {$orientation eq ""} {
-        getcell $cell
-    } else {
-        getcell $cell $orientation
-    }
-    identify $instance
-    select clear
 }
 
 # a block's pin in core coordinates

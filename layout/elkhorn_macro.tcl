@@ -8,6 +8,7 @@
 # resistances and the runs from the tank nodes up to their pins).
 
 set here [file dirname [file normalize [info script]]]
+source $here/elkhorn_wiring.tcl
 foreach block {elkhorn_rfin elkhorn_loin elkhorn_ifbuf} {
     source $here/$block.tcl
 }
@@ -42,61 +43,8 @@ namespace eval macro {
 # ----------------------------------------------------------------------------
 # drawing helpers
 # ----------------------------------------------------------------------------
-proc macro::grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc macro::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
-
-# cuts between a metal and the one above it over a rectangle, both metals grown
-# round them
-proc macro::via {upper x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    set lower [dict get {m2 m1 m3 m2 m4 m3 m5 m4} $upper]
-    set cut [dict get {m2 via1 m3 via2 m4 via3 m5 via4} $upper]
-    set inset [dict get {m2 0.06 m3 0.1 m4 0.1 m5 0.35} $upper]
-    rect $lower $x0 $y0 $x1 $y1
-    rect $upper $x0 $y0 $x1 $y1
-    rect $cut [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-}
-
-proc macro::stack {from to x0 y0 x1 y1} {
-    set order {m1 m2 m3 m4 m5}
-    for {set i [expr {[lsearch $order $from] + 1}]} {$i <= [lsearch $order $to]} {incr i} {
-        via [lindex $order $i] $x0 $y0 $x1 $y1
-    }
-}
-
-proc macro::label_port {name layer x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    label $name c $layer
-    port make $index
-}
-
-proc macro::size {cell} {
-    load $cell
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    return [list [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
-}
-
-# place a block with its lower-left corner at (x, y)
-proc macro::place {cell instance x y {orientation ""}} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    if {$orientation eq ""} {
-        getcell $cell
-    } else {
-        getcell $cell $orientation
-    }
-    identify $instance
-    select clear
+namespace eval macro {
+    namespace import ::wiring::*
 }
 
 # a block's pin in macro coordinates, upright or flipped top to bottom
