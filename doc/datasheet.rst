@@ -323,9 +323,9 @@ extracted core (the last ac run of ``make results``), plotted by ``scripts/plot_
 The plan was read in a review outside the project (R1 to R10, and S1 and S2 from a
 second reading). R11 to R20 came from runs at the crossings and from a reading of the
 repair plan, and R21 to R25 from the model's block decks and the degeneration fault; the
-model had no reading outside the project. R27 and R29 to R32 came from a fresh reading of the plan
-for setting C and the drawn macro; R26 and R28 belong to the macro, which is not drawn
-yet. doc/design_review.rst keeps every finding with the run that covers it. Twelve
+model had no reading outside the project. R26 to R32 came from a fresh reading of the plan
+for setting C and the drawn macro, and from reading the landed documents.
+doc/design_review.rst keeps every finding with the run that covers it. Fourteen
 findings blocked a row or a required part. The following table gives
 them with their fix in short.
 
@@ -342,7 +342,9 @@ R18  faults in the drawn core stop moving their rows         schematic and layou
 R19  per-finger extraction overruns CI                       fingers merged; CI wall time
 R21  switching efficiency from conversion over held gain     each factor from its own deck
 R24  degeneration fault overfilled or shorted the layout     legs at a fixed pitch; faults
+R26  held benches lose the quad gates inside the macro       gate nets as pins; held_gain rows
 R27  the code search needs 26 AC runs with three settings    run limit 26; search_codes
+R28  the tank-pin run breaks the 0.2 ohm strap budget        own 0.1 ohm row; straps bench
 R29  setting C's tank peak reaches 0.45 V at ff_cold         gain step; tank_peak, gain_step
 ==== ======================================================= ================================
 
