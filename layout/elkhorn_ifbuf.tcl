@@ -8,7 +8,7 @@ namespace eval ::elkhorn_ifbuf {
     # sizes from ip/elkhorn_ifbuf.spice {W L nf}
     # ------------------------------------------------------------------------
     variable follower_size  {60  0.15 12}
-    variable sink_size      {200 1    40}
+    variable sink_size      {240 1    48}
 
     # dummy fingers at each end of a row
     variable follower_dummy 2
