@@ -257,8 +257,8 @@ line, and the LO network above it, turned over, so that its gate pins face the c
 quad's gate pins lie under the tank straps, so each gate rises on met3 clear of the strap,
 steps up to met5 and climbs past the buffer's side to the LO network. Both networks are a
 2 by 2 array of 22.2 um MIM units a side, with the two sides mirrored, and the buffer's
-followers sit in one row with dummies at both ends and its sinks, 40/1 mirrors of the
-core's tail unit on NB, in two rows above them. Each tank pin strap rises from the core's
+followers sit in one row with dummies at both ends and its sinks, each six 40/1 units
+mirrored from the core's tail on NB (1.9 mA at tt), in two rows above them. Each tank pin strap rises from the core's
 tank strap to the top edge, 48.1 um wide on met5 and joined by met4 above the C banks,
 and the tank pins OUTP and OUTN are labelled on met5 at that edge. The buffer taps each
 strap on met3. The C-code pins leave at the bottom edge on met1 and the R-code pins at the
@@ -288,7 +288,7 @@ RFG_P, RFG_N          met1   inside, on the RF gate trunks (the model's gm deck)
 
 The macro passes the PDK's KLayout deck and Magic's full rules, LVS matches and the
 abstract passes signoff's lef check, in ``signoff run signoff/elkhorn_macro.toml``. Magic
-extracts 2,123 MOSFET fingers, 142 MIM units, 130 resistors and 726 wiring capacitors;
+extracts 2,139 MOSFET fingers, 142 MIM units, 130 resistors and 726 wiring capacitors;
 scripts/merge_fingers.py merges the fingers into 127 devices. The core's layout script
 computes each tank side's capacitor path from its drawn shapes: 0.072 ohm from the quad to
 the bank, 0.065 ohm along the bank's OUT strap and 0.050 ohm for half the return between

@@ -296,3 +296,16 @@ Writing a second GDS in one Magic session lost the rpm layer (86/20) of the res_
 subcell that the two input networks share, so it extracted as res_generic_po and LVS
 failed. Each block check writes its GDS in a session of its own, and the macro script
 writes its GDS once.
+
+30. The drawn buffer missed its bandwidth at ss_cold
+----------------------------------------------------
+
+The first ``make crossings`` on the extracted macro marked the project row ifbuf_bw
+MISSED at ss_cold, 1.978 GHz against 2 GHz (2.03 GHz on the schematic buffer before). The
+buffer's drawn output wiring adds about 90 fF of wiring capacitance to each output, mostly
+its met2 and met3 OUT bands over the sink rows; without it the same run read 2.128 GHz
+(a copy of the ss_cold run with those capacitors removed, outside CI). Each sink is now
+six 40/1 units of the core's tail instead of five (W 240, 48 fingers), which raises the
+followers' current 20%: the buffer reads 2.137 GHz at ss_cold and the power 32.2 mW at tt
+(ifbuf and power benches, extracted macro). A wider follower (W 72) alone gave 2.083 GHz
+in the same copy.
