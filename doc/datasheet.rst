@@ -96,8 +96,8 @@ Each side of the transconductor carries ten 104 ohm res_high_po legs (10.4 ohm) 
 pair's source to a middle node, and a segment of ten more legs from there to the tail. A
 W 800 nfet bypasses the segment in A and B; its on-resistance is 1.2 ohm at ss_cold and
 1.7 ohm at ss_hot (schematic operating points), and it carries its side's DC current. In
-C the segment is open, the degeneration doubles, and G falls by 2.45 dB to 2.91 dB over
-the corners and crossings (gm bench, extracted core, ``step_db``). The step is
+C the segment is open, the degeneration doubles, and G falls by 2.44 dB to 2.90 dB over
+the corners and crossings (gm bench, extracted macro, ``step_db``). The step is
 degeneration and not current, so the quad's current moves by only 3% to 6% (the tail node
 falls about 50 mV), and C's compression point rises with the step. An inverter in the
 transconductor block, powered from VDD, turns GAIN_LOW into the bypass gates, so the
@@ -125,12 +125,12 @@ turning off together, bounds it.
 -----------------------------
 
 The tables below come from ``make results``, which runs each bench of
-signoff/elkhorn.toml at the five corners on the schematic and on the extracted core. The
+signoff/elkhorn.toml at the five corners on the schematic and on the extracted macro. The
 first table gives schematic, extracted and model figures side by side, the bench tables
 the schematic figure, then the extracted one. Corners are tt (1.80 V, 27 C),
 ss_hot (1.62 V, 85 C, high R and C), ss_cold (1.62 V, -40 C, high R and C), ff_cold
 (1.98 V, -40 C, low R and C) and ff_hot (1.62 V, 85 C, low R and C). The limits are those
-of the specification, held by ``signoff run signoff/elkhorn.toml`` on the extracted core.
+of the specification, held by ``signoff run signoff/elkhorn.toml`` on the extracted macro.
 
 The noise figures are estimates: ngspice has no periodic noise analysis, so the held
 figure from .noise is raised by 10 log(pi^2/4) = 3.92 dB for switching and by 3.01 dB for
@@ -197,23 +197,24 @@ noise     .noise with the quad held                                        held 
 ========= ================================================================ =============
 
 The model's figures are in the first table of section 5 (``make results``, model bench on
-the extracted core). Its conversion gain lies within 0.040 dB of the transistors' in all
+the extracted macro). Its conversion gain lies within 0.038 dB of the transistors' in all
 three settings at every corner (row model_cg, at most 1 dB; worst at tt), and setting C's
-model gain is 7.13 dB at worst (ss_hot, project row model_gain_c, at least 5 dB). Its
+model gain is 6.65 dB at worst (ss_hot, project row model_gain_c, at least 5 dB). Its
 fitted inductance is 40.0 nH to 40.1 nH against the 40 nH model. The model's tank is
-linear, so its compression is the transconductor's and the quad's alone. For A its P1dB
-lies within 0.83 dB of the p1db bench's, below it at four corners and above it at ff_hot.
-For C it lies within 0.96 dB at four corners and 3.77 dB above the bench at ff_hot
-(-5.47 dBm against -9.24 dBm): there C's tank, at the bench's compression point, swings
-about 0.45 V over the supply (its -14 dBm peak of 0.293 V raised by 4.76 dB of input less
-the 1 dB of compression), where an off R-bank pfet begins to conduct. No row gates the
-model's P1dB; the gap is listed in signoff/pending (model_p1db_c). IIP3 on the model is
--3.8 dBm at ss_cold and 0.1 dBm at ff_hot in A, and -1.3 dBm to 1.9 dBm in C (stretch row
-iip3, at least -5 dBm). With every degeneration leg at 1.04 kohm instead of 104 ohm (fault
+linear, so its compression is the transconductor's and the quad's alone. Over the
+settings its P1dB lies within 0.51 dB of the p1db bench's at four corners, below it, and
+1.39 dB above it at ff_hot, where setting C sets the bench's figure. For C it lies within
+0.92 dB at four corners and 4.17 dB above the bench at ff_hot (-5.02 dBm against
+-9.19 dBm): there C's tank, at the bench's compression point, swings about 0.44 V over the
+supply (its -14 dBm peak of 0.287 V raised by 4.76 dB of input less the 1 dB of
+compression), where an off R-bank pfet begins to conduct. No row gates the model's P1dB;
+the gap is listed in signoff/pending (model_p1db_c). IIP3 on the model is -3.5 dBm at
+ss_cold and 0.4 dBm at ff_hot in A, and -1.0 dBm to 2.2 dBm in C (stretch row iip3, at
+least -5 dBm). With every degeneration leg at 1.04 kohm instead of 104 ohm (fault
 degeneration_legs), the transistors' gain A at tt fell from 10.58 dB to -10.41 dB (conv,
-extracted) and the model's from 10.55 dB to -10.47 dB, in a model bench at tt on the
-faulted copy's extraction made outside CI before the gain step was added. CI runs the
-fault on both rows, cg_a and model_gain_a.
+extracted core) and the model's from 10.55 dB to -10.47 dB, in a model bench at tt on the
+faulted copy's extraction made outside CI before the gain step and the macro were added.
+CI runs the fault on both rows, cg_a and model_gain_a, on the extracted macro.
 
 ``make curves`` runs the model bench at the five corners and evaluates each corner's model
 over input level and IF (scripts/curves.py). The plots below are its output: the gain
@@ -228,21 +229,22 @@ five tones of the same run as dots. Its tables are in doc/model_curves.rst.
 ------------
 
 ``make crossings`` runs the ac, conv, p1db, gm, tank, cbank, startup, power, ifbuf and
-model benches on the extracted core at the five corners and at the eight crossings of ss
+model benches on the extracted macro at the five corners and at the eight crossings of ss
 devices with low R and C and ff devices with high R and C, at both supply ends and both
 temperature ends. Its generated report is doc/crossings.rst, with every row judged at
 every corner and crossing and the misses listed. Over corners and crossings the
-conversion gain stays at or above 6.50 dB (A), 2.09 dB (B) and 6.77 dB (C), the
-conversion bandwidth within 39.0 MHz to 53.4 MHz (A and B) and 41.1 MHz to 58.3 MHz (C),
-C's held centre within 237.5 MHz to 264.2 MHz, the -14 dBm tank peak at or under 0.344 V
-(ss, 1.98 V, -40 C, low R and C), the P1dB at or above -12.62 dBm, the gain step within
-2.45 dB to 2.91 dB, and the model within 0.040 dB of the transistors' conversion gain.
-Two project rows miss, both listed in signoff/pending: tank_balanced_a at the four
-crossings of ss devices with low R and C (0.727 to 0.739 against 0.8), where the
-conversion bandwidth stays within its limits, and the stretch row bw_match3 (the three
-settings' held bandwidths within 10% of their mean) at ss_hot (15.2%) and at the two hot
-crossings of ff devices with high R and C (14.3% at 1.62 V, 12.2% at 1.98 V). The
-specification's two-setting match stays at or under 5.5%.
+conversion gain stays at or above 6.11 dB (A), 1.79 dB (B) and 6.27 dB (C), all at ff,
+1.62 V, 85 C, high R and C, the conversion bandwidth within 39.1 MHz to 53.1 MHz (A and
+B) and 40.9 MHz to 57.6 MHz (C), C's held centre within 235.7 MHz to 261.8 MHz, the
+-14 dBm tank peak at or under 0.342 V (ff_cold), the P1dB at or above -12.41 dBm
+(ss_cold), the gain step within 2.44 dB to 2.90 dB, the held gains at or above 12.4 dB
+(A), 7.8 dB (B) and 13.0 dB (C), the IF buffer's -3 dB frequency at or above 2.14 GHz
+(ss_cold), and the model within 0.038 dB of the transistors' conversion gain. Two project
+rows miss, both listed in signoff/pending: tank_balanced_a at the four crossings of ss
+devices with low R and C (0.728 to 0.740 against 0.8), where the conversion bandwidth
+stays within its limits (49.1 MHz to 53.1 MHz in A), and the stretch row bw_match3 (the
+three settings' held bandwidths within 10% of their mean) at ss_hot (14.1%) and at the
+two hot crossings of ff devices with high R and C (13.2% at 1.62 V, 11.2% at 1.98 V).
 
 8. Layout
 ---------
@@ -313,7 +315,7 @@ between each input network's input and gate nets on top of its 4 pF of MIM.
 
 The figure below shows the held IF response of the three settings at ss_cold, tt and
 ff_hot, from the ac bench's raw files of ``signoff sim signoff/elkhorn.toml ac`` on the
-extracted core (the last ac run of ``make results``), plotted by ``scripts/plot_ac.py``.
+extracted macro (``make ac-plot``), plotted by ``scripts/plot_ac.py``.
 
 .. image:: ac_response.png
 
@@ -356,11 +358,9 @@ loss and the off plates' loss, and the runs that weighed the levers on the quad'
 --------------
 
 signoff/pending lists what is not met. It holds the crossing case of section 7 that misses
-the project's tank_balanced_a row (0.73 to 0.74 against 0.8 at ss devices with low R and
+the project's tank_balanced_a row (0.728 to 0.740 against 0.8 at ss devices with low R and
 C, where the conversion bandwidth stays within its limits), the three-setting bandwidth
-match, a stretch row that misses 10% at ss_hot (15.2%, extracted core) and at two hot
-crossings of ff devices with high R and C (14.3% and 12.2%); at ss_hot C holds 49.2 MHz
-against A's 44.7 MHz and B's 42.3 MHz with every code fixed from tt, the model's P1dB for setting C at ff_hot (section 6), the hard
-macro (elkhorn_macro: the input networks, the core and the IF buffer drawn as one, with
-cases R26 and R28), which is not drawn yet, and three findings in the PDK's files that the
-project cannot change.
+match, a stretch row that misses 10% at ss_hot (14.1%, extracted macro) and at two hot
+crossings of ff devices with high R and C (13.2% and 11.2%), the model's P1dB for setting C
+at ff_hot (section 6), and three findings in the PDK's files that the project cannot
+change.

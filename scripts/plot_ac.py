@@ -33,7 +33,7 @@ def main(argv):
     axes.set_xlim(50, 400)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("held gain (dB)")
-    axes.set_title("IF response, quad held switched (extracted core, ac bench)")
+    axes.set_title("IF response, quad held switched (extracted macro, ac bench)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3)
     figure.tight_layout()

@@ -38,107 +38,110 @@ extraction, and only the inductor model is simulated from a schematic.
 The following table gives the worst figure of each row of the specification over the five
 corners tt, ss_hot, ss_cold, ff_cold and ff_hot, from `make results` (doc/results.rst) and
 the whole `signoff run signoff/elkhorn.toml` of CI, which agree. The extracted column
-simulates the drawn core's Magic extraction (parallel fingers merged, strap resistance from
-the drawn shapes added) with the blocks around the core (input networks, inductor model,
-IF buffer, control logic) as schematics; signoff's own table calls such a row "met on the
-schematic" because those blocks have no layout. The schematic column uses the core's
-schematic with the codes found on the extracted core, so its centres sit about 4% higher.
-The model column is the Python model with its parameters from the block decks on the
-extracted core at the same corner (model bench).
+simulates the drawn macro's Magic extraction (parallel fingers merged, strap resistances
+from the drawn shapes added) with the inductor model, the only block that stays a
+schematic; signoff's own table calls such a row "met on the schematic" because the
+inductor model has no layout. The schematic column simulates every block from its
+schematic with the codes found on the extracted macro, so its centres sit about 5%
+higher. The model column is the Python model with its parameters from the block decks on
+the extracted macro at the same corner (model bench). A row asked at tt gives its tt
+figure.
 
-| Row | Limit | Extracted, worst (corner) | Schematic, worst | Model, worst | Run |
-|-----|-------|---------------------------|------------------|--------------|-----|
-| Conversion gain A | at least 5 dB | 7.08 dB (ss_hot) | 8.40 dB (ff_hot) | 7.06 dB (ss_hot) | conv, model |
-| Conversion gain B | at least 0 dB | 2.84 dB (ss_hot) | 4.04 dB (ss_hot) | 2.83 dB (ss_hot) | conv, model |
-| Conversion gain C, project row | at least 5 dB | 7.16 dB (ss_hot) | 8.24 dB (ff_hot) | 7.13 dB (ss_hot) | conv, model |
-| IF centre A | 170 to 230 MHz | 190.1 to 212.8 MHz | 197.3 to 223.4 MHz | 190.2 to 212.7 MHz | ac, model |
-| IF centre B | 127.5 to 172.5 MHz | 141.7 to 159.6 MHz | 145.7 to 165.4 MHz | 141.7 to 159.5 MHz | ac, model |
-| IF centre C, project row | 212.5 to 287.5 MHz | 237.5 to 264.2 MHz | 249.1 to 281.5 MHz | 237.6 to 264.0 MHz | ac, model |
-| IF bandwidth A, held | 37.5 to 62.5 MHz | 41.9 to 49.5 MHz | 42.4 to 51.1 MHz | | ac |
-| IF bandwidth B, held | 37.5 to 62.5 MHz | 41.0 to 48.8 MHz | 41.2 to 49.7 MHz | | ac |
-| IF bandwidth C, held, project row | 37.5 to 62.5 MHz | 44.9 to 52.9 MHz | 46.6 to 56.3 MHz | | ac |
-| IF bandwidth A, conversion | 37.5 to 62.5 MHz | 43.1 to 51.2 MHz | 43.7 to 52.9 MHz | 43.8 to 51.2 MHz | conv, model |
-| IF bandwidth B, conversion | 37.5 to 62.5 MHz | 41.3 to 51.5 MHz | 41.6 to 53.4 MHz | 41.9 to 50.0 MHz | conv, model |
-| IF bandwidth C, conversion, project row | 37.5 to 62.5 MHz | 46.8 to 55.4 MHz | 48.9 to 58.8 MHz | 47.7 to 55.4 MHz | conv, model |
-| Input 1-dB compression, all settings | at least -14 dBm | -12.62 dBm (ss_cold) | -12.99 dBm (ss_cold) | -13.15 dBm (ss_cold) | p1db, model |
-| Input 1-dB compression C | at least -14 dBm | -10.22 dBm (ss_cold) | -10.71 dBm (ss_cold) | -10.56 dBm (ss_cold) | p1db, model |
-| Tank peak over VDD at -14 dBm, project row | at most 0.45 V | 0.339 V (ff_cold) | 0.311 V (tt) | | p1db |
-| Gain step, project row | 2 to 3.5 dB | 2.45 to 2.89 dB | 2.45 to 2.88 dB | | gm |
-| LO-to-IF isolation, 30 samples | at least 40 dB | 63.9 dB (tt) | 65.9 dB (tt) | | iso |
-| SSB noise figure A, estimate | at most 16 dB | 11.7 dB (tt) | 11.7 dB (tt) | 11.7 dB (tt) | noise, model |
-| SSB noise figure B, estimate | at most 16 dB | 12.5 dB (tt) | 12.4 dB (tt) | 12.5 dB (tt) | noise, model |
-| SSB noise figure C, estimate, project row | at most 16 dB | 12.4 dB (tt) | 12.3 dB (tt) | 12.4 dB (tt) | noise, model |
-| Power at 1.8 V, all settings | at most 35 mW | 31.1 mW (tt) | 31.1 mW (tt) | | power |
-| Whole circuit with its logic, margin | at least 0 dB | 2.09 dB (ss_hot) | 3.30 dB (ff_hot) | | main |
+| Row | Limit | Extracted macro, worst (corner) | Schematic, worst | Model, worst | Run |
+|-----|-------|---------------------------------|------------------|--------------|-----|
+| Conversion gain A | at least 5 dB | 6.71 dB (ss_hot) | 8.36 dB (ff_hot) | 6.70 dB (ss_hot) | conv, model |
+| Conversion gain B | at least 0 dB | 2.55 dB (ss_hot) | 4.03 dB (ss_hot) | 2.54 dB (ss_hot) | conv, model |
+| Conversion gain C, project row | at least 5 dB | 6.68 dB (ss_hot) | 8.20 dB (ff_hot) | 6.65 dB (ss_hot) | conv, model |
+| IF centre A | 170 to 230 MHz | 189.2 to 211.4 MHz | 197.3 to 223.4 MHz | 189.2 to 211.3 MHz | ac, model |
+| IF centre B | 127.5 to 172.5 MHz | 141.4 to 159.1 MHz | 145.7 to 165.4 MHz | 141.4 to 159.0 MHz | ac, model |
+| IF centre C, project row | 212.5 to 287.5 MHz | 235.7 to 261.8 MHz | 249.1 to 281.5 MHz | 235.8 to 261.6 MHz | ac, model |
+| IF bandwidth A, held | 37.5 to 62.5 MHz | 41.9 to 49.3 MHz | 42.5 to 51.1 MHz | | ac |
+| IF bandwidth B, held | 37.5 to 62.5 MHz | 41.1 to 48.8 MHz | 41.2 to 49.7 MHz | | ac |
+| IF bandwidth C, held, project row | 37.5 to 62.5 MHz | 44.6 to 52.2 MHz | 46.6 to 56.3 MHz | | ac |
+| IF bandwidth A, conversion | 37.5 to 62.5 MHz | 43.0 to 51.0 MHz | 43.7 to 52.9 MHz | 43.7 to 51.0 MHz | conv, model |
+| IF bandwidth B, conversion | 37.5 to 62.5 MHz | 41.3 to 51.4 MHz | 41.6 to 53.5 MHz | 42.0 to 50.0 MHz | conv, model |
+| IF bandwidth C, conversion, project row | 37.5 to 62.5 MHz | 46.4 to 54.7 MHz | 48.9 to 58.8 MHz | 47.3 to 54.8 MHz | conv, model |
+| Input 1-dB compression, all settings | at least -14 dBm | -12.41 dBm (ss_cold) | -12.99 dBm (ss_cold) | -12.87 dBm (ss_cold) | p1db, model |
+| Input 1-dB compression C | at least -14 dBm | -9.97 dBm (ss_cold) | -10.68 dBm (ss_cold) | -10.27 dBm (ss_cold) | p1db, model |
+| Tank peak over VDD at -14 dBm, project row | at most 0.45 V | 0.342 V (ff_cold) | 0.311 V (tt) | | p1db |
+| Gain step, project row | 2 to 3.5 dB | 2.44 to 2.88 dB | 2.45 to 2.88 dB | | gm |
+| Held gain A, B, C, project rows | at least 10, 5, 10 dB | 13.1, 8.51, 13.6 dB (ss_hot) | 14.0, 9.31, 14.4 dB (ss_hot) | | ac |
+| LO-to-IF isolation, 30 samples | at least 40 dB | 60.6 dB (tt) | 62.4 dB (tt) | | iso |
+| SSB noise figure A, estimate | at most 16 dB | 11.9 dB (tt) | 11.7 dB (tt) | 11.9 dB (tt) | noise, model |
+| SSB noise figure B, estimate | at most 16 dB | 12.6 dB (tt) | 12.4 dB (tt) | 12.6 dB (tt) | noise, model |
+| SSB noise figure C, estimate, project row | at most 16 dB | 12.5 dB (tt) | 12.3 dB (tt) | 12.5 dB (tt) | noise, model |
+| Power at 1.8 V, all settings | at most 35 mW | 32.2 mW (tt) | 32.2 mW (tt) | | power |
+| Whole circuit with its logic, margin | at least 0 dB | 1.62 dB (ss_hot) | 3.26 dB (ff_hot) | | main |
 | Start-up after a 20 us ramp | 0.95 to 1.05 | 1.000 (every corner) | 1.000 (every corner) | | startup |
-| Model against transistors, conversion gain, all settings | within 1 dB | 0.040 dB (tt) | 0.034 dB (ss_cold) | | model |
-| IIP3 on the model (stretch) | at least -5 dBm | | | -3.77 dBm (ss_cold) | model |
-| Bandwidth match, A and B (stretch) | at most 10% | 5.5% (ss_hot) | 6.6% (ss_hot) | | ac |
-| Bandwidth match, three settings (project stretch row) | at most 10% | 15.2% (ss_hot), missed | 18.9% (ss_hot), missed | | ac |
+| Model against transistors, conversion gain, all settings | within 1 dB | 0.038 dB (tt) | 0.035 dB (ss_cold) | | model |
+| IIP3 on the model (stretch) | at least -5 dBm | | | -3.51 dBm (ss_cold) | model |
+| Bandwidth match, A and B (stretch) | at most 10% | 5.1% (ss_hot) | 6.6% (ss_hot) | | ac |
+| Bandwidth match, three settings (project stretch row) | at most 10% | 14.1% (ss_hot), missed | 18.9% (ss_hot), missed | | ac |
 
 The model row compares the model on each view's block decks with that view's transistor
 conversion at the same corner. The noise figure is an estimate from .noise with the quad
 held switched, raised by 3.92 dB for switching and 3.01 dB for the image, and the model
 takes the same estimate. The model's compression comes from a two-tone staircase of the
-conversion with the tank nodes held, so its tank is linear. For A it lies within 0.83 dB
-of the p1db bench's figure (below it at four corners, above it at ff_hot). For C it lies
-within 0.96 dB at four corners and 3.77 dB above the bench at ff_hot: there C's tank, at
-the bench's compression point, swings about 0.45 V over the supply (its -14 dBm peak of
-0.293 V raised by 4.76 dB of input less the 1 dB of compression), where an off R-bank pfet
-begins to conduct, and the model leaves that out. It is listed in signoff/pending as
-model_p1db_c.
+conversion with the tank nodes held, so its tank is linear. Over the settings it lies
+within 0.51 dB of the p1db bench's figure at four corners (below it) and 1.39 dB above it
+at ff_hot, where setting C sets the bench's figure. For C alone it lies within 0.92 dB at
+four corners and 4.17 dB above the bench at ff_hot (-5.02 dBm against -9.19 dBm): there
+C's tank, at the bench's compression point, swings about 0.44 V over the supply (its
+-14 dBm peak of 0.287 V raised by 4.76 dB of input less the 1 dB of compression), where an
+off R-bank pfet begins to conduct, and the model leaves that out. It is listed in
+signoff/pending as model_p1db_c. A schematic P1dB of -8.00 dBm in C at ff_hot is a bound,
+the top of the bench's staircase: the gain had not fallen 1 dB there.
 
-The project's own rows hold as well on the extracted core: the strap resistance is
-0.188 ohm a side (at most 0.2), the C-bank Ron times C 49.7 ps at ss_hot (at most 50), an
+The project's own rows hold as well on the extracted macro: the capacitor path's strap
+resistance is 0.188 ohm a side (at most 0.2), the run from each tank node up to its pin
+0.056 ohm a side (at most 0.1), the C-bank Ron times C 49.7 ps at ss_hot (at most 50), an
 off-turning C-bank plate settles in 1.26 us at worst (at most 1.5 us), setting A's tank
-keeps 0.81 of its resistance with the quad balanced (at least 0.8), and the code pins stay
-within 6 mV of the supply during the ramp (at most 50 mV). `make crossings` (doc/crossings.rst, extracted core) runs the
-ac, conv, p1db, gm, tank, cbank, startup, power, ifbuf and model benches at eight more
+keeps 0.81 of its resistance with the quad balanced (at least 0.8), the code pins stay
+within 4 mV of the supply during the ramp (at most 50 mV), and the IF buffer keeps a gain
+of 0.84 to 0.87 into 1 pF and a -3 dB frequency of 2.14 GHz or more (ifbuf bench, at
+least 0.75 and 2 GHz). `make crossings` (doc/crossings.rst, extracted macro) runs the ac,
+conv, p1db, gm, tank, cbank, startup, power, ifbuf and model benches at eight more
 crossings of the specification's ranges. There the conversion bandwidth stays within
-39.0 MHz to 53.4 MHz (A and B) and 41.1 MHz to 58.3 MHz (C), the conversion gain at or
-above 6.50 dB (A), 2.09 dB (B) and 6.77 dB (C), the -14 dBm tank peak at or under 0.344 V,
-the gain step between 2.45 dB and 2.91 dB, and the model within 0.040 dB of the
-transistors. The project's tank_balanced_a row misses at the four crossings of ss devices
-with low R and C (0.727 to 0.739 against 0.8), and the three-setting bandwidth match misses
-10% at ss_hot (15.2%) and at two hot crossings of ff devices with high R and C (14.3% and
-12.2%); both are listed in signoff/pending. The IF buffer
-keeps a gain of 0.84 to 0.88 into 1 pF in the three settings and a -3 dB frequency of
-2.03 GHz or more over corners and crossings (ifbuf bench, extracted core, project rows of
-at least 0.75 and 2 GHz). Per-corner figures are in
-the datasheet (doc/datasheet.rst). Rows not met and parts not built are listed in
-signoff/pending, which CI prints.
+39.1 MHz to 53.1 MHz (A and B) and 40.9 MHz to 57.6 MHz (C), the conversion gain at or
+above 6.11 dB (A), 1.79 dB (B) and 6.27 dB (C), the -14 dBm tank peak at or under 0.342 V,
+the gain step between 2.44 dB and 2.90 dB, the held gains at or above 12.4 dB, 7.8 dB and
+13.0 dB, and the model within 0.038 dB of the transistors. The project's tank_balanced_a
+row misses at the four crossings of ss devices with low R and C (0.728 to 0.740 against
+0.8), and the three-setting bandwidth match misses 10% at ss_hot (14.1%) and at two hot
+crossings of ff devices with high R and C (13.2% and 11.2%); both are listed in
+signoff/pending. Per-corner figures are in the datasheet (doc/datasheet.rst). Rows not met
+and parts not built are listed in signoff/pending, which CI prints.
 
-The three settings and their codes, found by `make codes` at tt on the extracted core
+The three settings and their codes, found by the code search at tt on the extracted macro
 (26 AC runs with the quad held switched) and held for every corner:
 
 | Setting | SETTING | RF | IF | C code | R code | GAIN_LOW | Centre, held | Bandwidth, held |
 |---------|---------|----|----|--------|--------|----------|--------------|-----------------|
-| A | 0 | 2.2 GHz | 200 MHz | 27 | 4 | 0 | 200.8 MHz | 44.3 MHz |
-| B | 1 | 2.15 GHz | 150 MHz | 52 | 10 | 0 | 150.1 MHz | 43.9 MHz |
-| C | 2 | 2.25 GHz | 250 MHz | 16 | 2 | 1 | 250.2 MHz | 47.1 MHz |
+| A | 0 | 2.2 GHz | 200 MHz | 27 | 4 | 0 | 199.7 MHz | 44.2 MHz |
+| B | 1 | 2.15 GHz | 150 MHz | 52 | 10 | 0 | 149.7 MHz | 43.9 MHz |
+| C | 2 | 2.25 GHz | 250 MHz | 16 | 2 | 1 | 248.1 MHz | 46.7 MHz |
 
 SETTING = 3 is reserved and raises SETTING_ERROR. In C, GAIN_LOW opens the gain step, a
 segment of ten 104 ohm legs in series with each side's degeneration, which a W 800 nfet
 bypasses in A and B (on-resistance 1.2 ohm at ss_cold and 1.7 ohm at ss_hot, schematic
-operating points). Setting C at the five corners, schematic / extracted / model, from
-`make results` (conv, ac, p1db and model benches; the model on the extracted core's block
-decks):
+operating points). Setting C at the five corners, schematic / extracted macro / model, from
+`make results` (conv, ac, p1db, gm and model benches; the model on the extracted macro's
+block decks):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |--------|-------|----|--------|---------|---------|--------|
-| Conversion gain C (dB) | at least 5 | 10.45 / 10.66 / 10.62 | 8.93 / 7.16 / 7.13 | 9.73 / 7.83 / 7.80 | 9.53 / 11.53 / 11.51 | 8.24 / 9.72 / 9.70 |
-| Centre C, held (MHz) | 212.5 to 287.5 | 264.3 / 250.2 / 250.1 | 249.1 / 237.5 / 237.6 | 249.6 / 237.8 / 237.9 | 281.5 / 264.2 / 264.0 | 280.4 / 263.5 / 263.3 |
-| Bandwidth C, held (MHz) | 37.5 to 62.5 | 49.3 / 47.1 / - | 51.2 / 49.2 / - | 46.6 / 44.9 / - | 48.1 / 45.6 / - | 56.3 / 52.9 / - |
-| Bandwidth C, conversion (MHz) | 37.5 to 62.5 | 52.0 / 49.7 / 50.0 | 53.8 / 51.5 / 52.6 | 48.9 / 46.8 / 48.0 | 50.1 / 47.8 / 47.7 | 58.8 / 55.4 / 55.4 |
-| Input P1dB C (dBm) | at least -14 | -9.18 / -9.23 / -8.27 | -9.22 / -8.47 / -7.95 | -10.71 / -10.22 / -10.56 | -9.43 / -9.08 / -9.19 | -8.00 / -9.24 / -5.47 |
-| Tank peak C at -14 dBm (V) | at most 0.45 | 0.311 / 0.314 / - | 0.264 / 0.213 / - | 0.282 / 0.226 / - | 0.278 / 0.339 / - | 0.256 / 0.293 / - |
-| Gain step (dB) | 2 to 3.5 | 2.70 / 2.70 / - | 2.58 / 2.59 / - | 2.65 / 2.66 / - | 2.88 / 2.89 / - | 2.45 / 2.45 / - |
+| Conversion gain C (dB) | at least 5 | 10.44 / 10.37 / 10.33 | 8.93 / 6.68 / 6.65 | 9.73 / 7.31 / 7.28 | 9.49 / 11.59 / 11.56 | 8.20 / 9.70 / 9.69 |
+| Centre C, held (MHz) | 212.5 to 287.5 | 264.3 / 248.1 / 248.0 | 249.1 / 235.7 / 235.8 | 249.6 / 236.0 / 236.1 | 281.5 / 261.8 / 261.6 | 280.4 / 261.1 / 260.9 |
+| Bandwidth C, held (MHz) | 37.5 to 62.5 | 49.3 / 46.7 / - | 51.2 / 48.8 / - | 46.6 / 44.6 / - | 48.2 / 45.3 / - | 56.3 / 52.2 / - |
+| Bandwidth C, conversion (MHz) | 37.5 to 62.5 | 52.0 / 49.2 / 49.6 | 53.8 / 51.0 / 52.1 | 48.9 / 46.4 / 47.7 | 50.1 / 47.4 / 47.3 | 58.8 / 54.7 / 54.8 |
+| Input P1dB C (dBm) | at least -14 | -9.16 / -8.89 / -7.97 | -9.23 / -8.11 / -7.65 | -10.68 / -9.97 / -10.27 | -9.41 / -8.91 / -8.85 | -8.00 (bound) / -9.19 / -5.02 |
+| Tank peak C at -14 dBm (V) | at most 0.45 | 0.311 / 0.299 / - | 0.264 / 0.198 / - | 0.282 / 0.211 / - | 0.278 / 0.342 / - | 0.256 / 0.287 / - |
+| Gain step (dB) | 2 to 3.5 | 2.70 / 2.68 / - | 2.58 / 2.57 / - | 2.65 / 2.64 / - | 2.88 / 2.88 / - | 2.45 / 2.44 / - |
 
-A schematic P1dB of -8.00 dBm is the top of the bench's staircase: the gain had not fallen
-1 dB there. A change into C reaches the banks and GAIN_LOW on the third CLK edge after it
-is sampled. From B (code 52) to C (code 16) C-bank bits 5 and 2 turn off, and an
-off-turning plate settles within 50 mV in 1.26 us at worst (cbank bench, extracted, every
-bit turning off at once); the datasheet's section 4 gives the rest.
+A change into C reaches the banks and GAIN_LOW on the third CLK edge after it is sampled.
+From B (code 52) to C (code 16) C-bank bits 5 and 2 turn off, and an off-turning plate
+settles within 50 mV in 1.26 us at worst (cbank bench, extracted macro, every bit turning
+off at once); the datasheet's section 4 gives the rest.
 
 ## 2. Commands
 
