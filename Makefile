@@ -62,17 +62,21 @@ test:
 	python3 -m pytest -q tests
 
 # The three configurations run at once; each prints its report when it ends.
+# Each sign-off starts outside this make's job server, because the builds of
+# its faults and the stock flow run make of their own.
+ISOLATED := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
+
 signoff: build
 	$(MAKE) --no-print-directory -j3 --output-sync=target signoff-core signoff-macro signoff-main
 
 signoff-core:
-	$(SIGNOFF) run $(CORE)
+	$(ISOLATED) $(SIGNOFF) run $(CORE)
 
 signoff-macro:
-	$(SIGNOFF) run $(MACRO)
+	$(ISOLATED) $(SIGNOFF) run $(MACRO)
 
 signoff-main:
-	$(SIGNOFF) run $(CONFIG)
+	$(ISOLATED) $(SIGNOFF) run $(CONFIG)
 
 check: test signoff
 
