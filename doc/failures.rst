@@ -309,3 +309,18 @@ six 40/1 units of the core's tail instead of five (W 240, 48 fingers), which rai
 followers' current 20%: the buffer reads 2.137 GHz at ss_cold and the power 32.2 mW at tt
 (ifbuf and power benches, extracted macro). A wider follower (W 72) alone gave 2.083 GHz
 in the same copy.
+
+31. The first clean-clone run with the macro failed its flow and a fault
+------------------------------------------------------------------------
+
+The first clean-clone CI run with the macro ended in SIGNOFF FAIL on signoff/elkhorn.toml,
+with the core and macro configurations both SIGNOFF PASS. ``make signoff`` had started the
+three configurations as jobs of one ``make -j3``, and the stock OpenROAD flow of the flow
+bench joined that make's job server through MAKEFLAGS and ran its own steps out of order
+(no rule for 2_1_floorplan.sdc), so the three flow rows gave no value. Each configuration
+now starts with MAKEFLAGS, MFLAGS and MAKELEVEL removed from its environment, and the flow
+bench then passed under a ``make -j3`` parent (0 route violations, 9.391 ns setup and
+0.155 ns hold slack). The planted fault cbank_bit_order did not apply, because its patch
+still carried the core script's helper procedures as context after they had moved to
+layout/elkhorn_wiring.tcl; the patch was made again against the current script, and its
+build reads centre A at 146.5 MHz at tt (ac bench on the faulted copy's extracted macro).

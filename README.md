@@ -171,17 +171,17 @@ and signoff/elkhorn.toml, the three at once) are run by:
     make check
 
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
-clone with an empty HOME and 8 cores, two whole runs took 1,221 s and 1,272 s of wall
-time (about 86 CPU-minutes each), of which the spec rows of signoff/elkhorn.toml took
-552 s and 534 s and its six planted faults 579 s and 663 s. Both signoff/elkhorn_core.toml and
-signoff/elkhorn.toml end in SIGNOFF PASS. signoff/pending holds the project's listed
-crossing miss, the stretch three-setting bandwidth match, the model's P1dB for setting C at
-ff_hot, the hard macro that is not drawn yet, and three PDK findings, which signoff does
-not judge.
+clone with an empty HOME and 8 cores, the whole run on commit 9ea8a57 took 1,082 s of wall
+time, of which the spec rows of signoff/elkhorn.toml took 514 s and its six planted faults
+527 s, while signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml ran beside it. All
+three end in SIGNOFF PASS. An earlier run on commit 82258cd failed after about 20 minutes
+(doc/failures.rst, failure 31). signoff/pending holds the project's listed crossing miss,
+the stretch three-setting bandwidth match, the model's P1dB for setting C at ff_hot, and
+three PDK findings, which signoff does not judge.
 
 Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
 crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
-model figures at the five corners to doc/results.rst (the two took 39 and 66 minutes when
+model figures at the five corners to doc/results.rst (the two took 27 and 47 minutes when
 started together on 8 cores), `make curves`
 runs the model at the five corners and writes its compression and gain curves
 (doc/model_curves.rst and two plots), `make budget` writes the error budget
