@@ -295,12 +295,12 @@ strap resistance added.
        0.450 V over VDD at ff_cold and 0.453 V at ss, 1.98 V, low R and C, -40 C.
      - blocks
      - A degeneration segment of ten 104 ohm legs a side, bypassed by a W 800 nfet in A
-       and B and opened in C (GAIN_LOW), lowers C's transconductance by 2.45 dB to
-       2.91 dB over corners and crossings (gm bench, extracted). The quad's current falls
+       and B and opened in C (GAIN_LOW), lowers C's transconductance by 2.44 dB to
+       2.90 dB over corners and crossings (gm bench, extracted macro). The quad's current falls
        3% to 6% in C, because the tail node drops about 50 mV (schematic sizing runs).
-     - ``tank_peak`` (p1db, all three settings) at every corner, worst 0.339 V at ff_cold
-       (extracted core), and make crossings, worst 0.344 V at ss, 1.98 V, low R and C,
-       -40 C; C's P1dB is -10.2 dBm at worst. The project row ``gain_step`` (gm bench)
+     - ``tank_peak`` (p1db, all three settings) at every corner and crossing, worst
+       0.342 V at ff_cold (extracted macro, make results and make crossings); C's P1dB is
+       -9.97 dBm at worst (ss_cold). The project row ``gain_step`` (gm bench)
        holds the step between 2 dB and 3.5 dB at every corner, and the fault
        ``gain_step_gate`` plants a bypass that never opens.
    * - R30
@@ -310,10 +310,11 @@ strap resistance added.
      - Each setting takes its own target from its own spread: 46.5 MHz held for C,
        which picks R code 2.
      - ``bw_c`` and ``conv_bw_c`` at every corner, and make crossings: C's held
-       bandwidth spans 40.5 MHz to 53.6 MHz and its conversion bandwidth 41.1 MHz to
-       58.3 MHz over corners and crossings, the lowest of each at that crossing. An ac
-       run there with C's R code 1 read 37.48 MHz held, under the 37.5 MHz limit (ac
-       bench on the crossings' configuration, extracted core, outside CI).
+       bandwidth spans 40.3 MHz to 53.0 MHz and its conversion bandwidth 40.9 MHz to
+       57.6 MHz over corners and crossings (extracted macro), the lowest of each at that
+       crossing. An earlier ac run there with C's R code 1 read 37.48 MHz held, under the
+       37.5 MHz limit (ac bench on the crossings' configuration, extracted core, outside
+       CI).
    * - R31
      - With eta defined through G and h_in, the model's gain reduces to g_conv |Z| h_buf,
        so G and h_in cancel and serve only the referral of the third-order term.
