@@ -171,10 +171,11 @@ and signoff/elkhorn.toml, the three at once) are run by:
     make check
 
 `.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
-clone with an empty HOME and 8 cores, the whole run on commit 9ea8a57 took 1,082 s of wall
-time, of which the spec rows of signoff/elkhorn.toml took 514 s and its six planted faults
-527 s, while signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml ran beside it. All
-three end in SIGNOFF PASS. An earlier run on commit 82258cd failed after about 20 minutes
+clone with an empty HOME and 8 cores, the whole run took 1,082 s of wall time on commit
+9ea8a57 and 1,166 s on commit 1bb7c04, of which the spec rows of signoff/elkhorn.toml took
+514 s and 558 s and its six planted faults 527 s and 566 s, while
+signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml ran beside it. All three end in
+SIGNOFF PASS in both runs. An earlier run on commit 82258cd failed after about 20 minutes
 (doc/failures.rst, failure 31). signoff/pending holds the project's listed crossing miss,
 the stretch three-setting bandwidth match, the model's P1dB for setting C at ff_hot, and
 three PDK findings, which signoff does not judge.
