@@ -362,5 +362,5 @@ the project's tank_balanced_a row (0.728 to 0.740 against 0.8 at ss devices with
 C, where the conversion bandwidth stays within its limits), the three-setting bandwidth
 match, a stretch row that misses 10% at ss_hot (14.1%, extracted macro) and at two hot
 crossings of ff devices with high R and C (13.2% and 11.2%), the model's P1dB for setting C
-at ff_hot (section 6), and three findings in the PDK's files that the project cannot
-change.
+at ff_hot (section 6), the receive front end (an LNA ahead of the mixer), which is not
+built yet, and three findings in the PDK's files that the project cannot change.

@@ -267,7 +267,8 @@ strap resistance added.
      - Project rows ``held_gain_a`` (at least 10 dB), ``held_gain_b`` (5 dB) and
        ``held_gain_c`` (10 dB) on the ac bench at every corner. A what-if ac run at tt
        on the extracted macro with the holds moved to unconnected nodes read -49.4 dB,
-       -56.0 dB and -45.2 dB, while its centre A still read 188.9 MHz, inside its limits.
+       -56.0 dB and -45.2 dB, while its centre A still read 188.9 MHz, inside its limits
+       (outside CI, before the buffer's sinks grew to six units).
    * - R27
      - With three settings the code search needs up to 26 AC runs (two shared coarse
        runs, then three C candidates, two coarse R runs and three R candidates a

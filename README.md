@@ -177,8 +177,9 @@ clone with an empty HOME and 8 cores, the whole run took 1,082 s of wall time on
 signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml ran beside it. All three end in
 SIGNOFF PASS in both runs. An earlier run on commit 82258cd failed after about 20 minutes
 (doc/failures.rst, failure 31). signoff/pending holds the project's listed crossing miss,
-the stretch three-setting bandwidth match, the model's P1dB for setting C at ff_hot, and
-three PDK findings, which signoff does not judge.
+the stretch three-setting bandwidth match, the model's P1dB for setting C at ff_hot, the
+receive front end (LNA) that is not built yet, and three PDK findings, which signoff does
+not judge.
 
 Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
 crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
