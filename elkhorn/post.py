@@ -96,6 +96,34 @@ def conv(folder):
 
 
 # ----------------------------------------------------------------------------
+# chain_conv
+# ----------------------------------------------------------------------------
+ANTENNA_OHMS = 50.0
+
+
+def chain_figures(folder):
+    """{figure: value} of the receive top's conversion from the RFIN pin: the
+    chain gain of each setting, the LNA's gain into the mixer's pins during
+    conversion, and the LO tone's power at the antenna port."""
+    figures = {}
+    for setting, rf_hz in RF_HZ.items():
+        plot = raw.read_one(folder / f"chain_conv_{setting}.raw")
+        time = np.real(plot["time"])
+        pin = np.real(plot["v(rfin)"])
+        rf_amp, _ = tone(time, pin, rf_hz, *CONV_WINDOW)
+        if rf_amp <= 0:
+            raise MeasureError(f"no RF tone at {rf_hz:g} Hz on the RFIN pin")
+        if_amp, _ = tone(time, _differential(plot, "ifp", "ifn"), rf_hz - LO_HZ, *CONV_WINDOW)
+        mixer_amp, _ = tone(time, _differential(plot, "xdut.rfp", "xdut.rfn"), rf_hz, *CONV_WINDOW)
+        lo_amp, _ = tone(time, pin, LO_HZ, *CONV_WINDOW)
+        figures[f"cg_{setting}_db"] = 20 * math.log10(if_amp / rf_amp)
+        figures[f"lna_gain_{setting}_db"] = 20 * math.log10(mixer_amp / rf_amp)
+        figures[f"lo_at_rfin_{setting}_dbm"] = 10 * math.log10(max(lo_amp, 1e-15) ** 2 / (2 * ANTENNA_OHMS) / 1e-3)
+    figures["lo_at_rfin_dbm"] = max(figures[f"lo_at_rfin_{setting}_dbm"] for setting in RF_HZ)
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # p1db
 # ----------------------------------------------------------------------------
 def p1db(folder):
@@ -391,6 +419,7 @@ BLOCKS = {"gm": gm_figures, "switching": switching_figures, "tank_lo": tank_lo_f
 
 
 BENCHES = {"main": main_bench, "ac": ac, "conv": conv, "p1db": p1db, "iso": iso,
+           "chain_conv": _printing(chain_figures),
            **{name: _printing(figures) for name, figures in BLOCKS.items()}}
 
 
