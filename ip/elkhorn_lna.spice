@@ -30,7 +30,8 @@ XCI16 RFIN  x     sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 * ----------------------------------------------------------------------------
 * common-gate stage: match and noninverting output
 * ----------------------------------------------------------------------------
-* 1.0 mA, gm + gmb of 18 mS at tt: the input's real part near 50 ohm
+* 1.3 mA, gm + gmb of 15.5 mS at tt, which with the sink and the common-source
+* gate puts the input's real part at 50 ohm
 XM1   d1    vbcg  x     VSS  sky130_fd_pr__nfet_01v8   W=56    L=0.15 nf=14  ad=16.24   as=16.24   pd=118.496  ps=118.496
 * 400 ohm
 XR1   VDD   d1    VSS        sky130_fd_pr__res_high_po W=4    L=3.7
@@ -57,7 +58,7 @@ XCC2  x     g2    sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XCC3  x     g2    sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XCC4  x     g2    sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XRB2  vbcs  g2    VSS        sky130_fd_pr__res_high_po W=0.69 L=20.1
-* 6 mA, gm of 60 mS at tt: its noise is the largest part of the LNA's
+* 6.9 mA, gm of 65 mS at tt: its noise is the largest part of the LNA's
 XM2   d2c   g2    VSS   VSS  sky130_fd_pr__nfet_01v8   W=240   L=0.15 nf=60  ad=69.6    as=69.6    pd=507.84   ps=507.84
 * cascode: keeps the Miller capacitance off the input node and holds M2's
 * drain near its replica's, so its current does not follow VDD
