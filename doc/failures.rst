@@ -324,3 +324,37 @@ bench then passed under a ``make -j3`` parent (0 route violations, 9.391 ns setu
 still carried the core script's helper procedures as context after they had moved to
 layout/elkhorn_wiring.tcl; the patch was made again against the current script, and its
 build reads centre A at 146.5 MHz at tt (ac bench on the faulted copy's extracted macro).
+
+32. A bare transistor sink doubled the LNA's noise
+--------------------------------------------------
+
+The first LNA (schematic, with the extracted macro as its load, run outside CI) had a
+plain W 128, L 1 nfet as the common-gate source's sink and read a noise figure of 5.55 dB
+at tt, 1.07 of its noise factor coming from the sink alone. The kit's channel noise factor
+reads about 2 at these lengths and currents, not 2/3, so a sink of 9.6 mS adds about
+gamma gm Rs = 1. The sink is now a W 32, L 0.5 device over a 210 ohm degeneration
+resistor with a filtered gate, whose noise is close to the resistor's: 0.19 of the noise
+factor in the budget (doc/lna_budget.rst) and an LNA noise figure of 3.64 dB at tt (lna
+bench).
+
+33. Miller capacitance on the input node spoiled the match
+----------------------------------------------------------
+
+With the common-source device grown to W 400 for its noise, the same runs read S11 of
+-6.6 dB at tt: its gate-drain capacitance, multiplied by the stage's gain of about 9, put
+about 1.2 pF on the input node. The common-source device now sits under a W 400 cascode
+whose gate is the common-gate gate, is W 240, and the input capacitor is 25 pF: S11 reads
+-11.4 dB or better at the five corners (lna bench).
+
+34. The output pair's gain followed the supply
+----------------------------------------------
+
+A pseudo-differential output pair, its gates biased from a diode replica at 0.6 V of
+drain, read 27.8 dB of LNA gain at ff_cold (1.98 V) against 24.0 dB at tt and 21.8 dB at
+ss_hot. Its L 0.15 devices sit at 1.6 V of drain, and their current rose with the supply
+through drain-induced barrier lowering. A cascode on the pair held its current (a spread
+of 1.6 dB) but left the first stage's imbalance of up to 2 dB at the outputs. The pair now
+shares one 110 ohm tail resistor, whose replica sets the gate bias: its current follows the
+reference whatever the drain voltage, and its common-mode feedback holds the outputs
+within 0.57 dB and 4.4 degrees of opposition at the five corners, with 19.1 dB to 25.1 dB
+of gain (lna bench).
