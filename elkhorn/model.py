@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
-# model.py    mixer model from block simulations
+# model.py    mixer and receive-chain model from block simulations
 # ----------------------------------------------------------------------------
 """Conversion gain, centre, bandwidth, noise, compression and IIP3 of the mixer
-from the figures of its block decks at one corner.
+from the figures of its block decks at one corner, and the receive chain's gain,
+noise and compression with the LNA deck's figures ahead of it.
 
-Run as signoff's command bench `model`: it runs the block decks and one
-transistor conversion through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
-$SIGNOFF_DIR, evaluates the model and prints its figures, with cg_error_db the
-largest of the three settings' differences from the transistors."""
+Run as signoff's command bench `model`: it runs the block decks and the mixer's
+and the receive top's transistor conversions through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST in $SIGNOFF_DIR, evaluates the model and prints its figures,
+with cg_error_db and chain_cg_error_db the largest of the three settings'
+differences from the transistors."""
 
 import math
 import os
@@ -31,6 +33,9 @@ FITTED_MHZ = {"a": (175, 200, 225), "b": (125, 150, 175), "c": (225, 250, 275)}
 TONES_MHZ = {"a": (125, 150, 175, 200, 225), "b": (125, 150, 175, 200, 225), "c": (200, 225, 250, 275, 300)}
 PREFIX = {"a": "", "b": "", "c": post.C_PREFIX}
 SOURCE_OHMS = 100.0
+ANTENNA_OHMS = 50.0
+# tank lift over the supply at which the tank_lift figures are read
+LIFT_MV = tuple(range(0, 801, 50))
 
 
 class ModelError(RuntimeError):
@@ -119,14 +124,70 @@ def clamp_compression(amplitude, limit):
     return 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio ** 2))
 
 
+LIFT_PHASES = np.linspace(0, 2 * math.pi, 256, endpoint=False)
+
+
+def lift_current(amplitude, lifts, currents):
+    """Fundamental of the current that a tank side draws over its small-signal
+    current for a sine of the given peak. The currents are given at lifts over
+    the supply; none is drawn below the supply, and the last slope is held past
+    the top lift."""
+    lifts, currents = np.asarray(lifts, dtype=float), np.asarray(currents, dtype=float)
+    swing = amplitude * np.cos(LIFT_PHASES)
+    drawn = np.interp(swing, lifts, currents, left=0.0)
+    slope = (currents[-1] - currents[-2]) / (lifts[-1] - lifts[-2])
+    beyond = swing > lifts[-1]
+    drawn[beyond] = currents[-1] + slope * (swing[beyond] - lifts[-1])
+    return 2 * float(np.mean(drawn * np.cos(LIFT_PHASES)))
+
+
+def lift_compression(amplitude, impedance, lifts, currents):
+    """Peak of a tank side that draws the lift current over its linear peak.
+
+    The side's impedance at the IF takes the fundamental of the drawn current
+    off the drive, so its peak v solves v + impedance I1(v) = amplitude. The
+    tank filters the harmonics, and its inductor holds the mean at the supply."""
+    if amplitude <= 0:
+        return 1.0
+    low, high = 0.0, amplitude
+    for _ in range(50):
+        middle = (low + high) / 2
+        if middle + impedance * lift_current(middle, lifts, currents) < amplitude:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 / amplitude
+
+
+# ----------------------------------------------------------------------------
+# receive chain
+# ----------------------------------------------------------------------------
+def chain_noise_figure_db(f_lna, f_mixer_held, emf_gain):
+    """Noise figure of the LNA ahead of the mixer.
+
+    f_mixer_held is the mixer's held noise factor against its 100 ohm source,
+    and emf_gain the LNA's voltage gain from the 50 ohm source EMF to the
+    mixer's pins. The sum is raised for switching and image as in
+    ssb_noise_figure."""
+    factor = f_lna + (f_mixer_held - 1) * (SOURCE_OHMS / ANTENNA_OHMS) / emf_gain ** 2
+    return ssb_noise_figure(10 * math.log10(factor))
+
+
+def chain_input_dbm(pin_volts, emf_gain):
+    """Power available from the 50 ohm antenna source that puts a differential
+    peak of pin_volts on the mixer's pins through the LNA."""
+    return available_dbm(pin_volts / emf_gain, ANTENNA_OHMS)
+
+
 # ----------------------------------------------------------------------------
 # one corner
 # ----------------------------------------------------------------------------
 class Corner:
     """The model at one corner, from the block figures: gm (G, input transfer,
     headroom), switching (conversion transconductance and its third-order
-    term), tank_lo (tank impedance with the LO running), ifbuf (buffer gain)
-    and noise."""
+    term), tank_lo (tank impedance with the LO running), tank_lift (tank
+    current over the supply), ifbuf (buffer gain) and noise, and for the chain
+    lna (the LNA's gain and noise factor into the mixer)."""
 
     def __init__(self, blocks):
         self.blocks = blocks
@@ -176,33 +237,60 @@ class Corner:
                                    self.block("switching", prefix + "g3_ma_per_v3"))
         return ip3_dbm(intercept, self.block("gm", f"{prefix}h_in_{mhz}"), self.block("gm", f"{prefix}h_src_{mhz}"))
 
-    def compression_db(self, setting, power_dbm):
-        """Gain change at one input level: the conversion's own curve, from the
-        two-tone staircase, and the quad's headroom clipping each side of the
-        tank."""
+    def lift_curve(self, setting):
+        """Lifts over the supply (V) and the current over the small-signal one
+        that a tank side draws at each (A)."""
+        currents = [self.block("tank_lift", f"i_{setting}_{mv}_ua") / 1e6 for mv in LIFT_MV]
+        return np.array(LIFT_MV) / 1e3, np.array(currents)
+
+    def pin_compression_db(self, setting, pin_volts):
+        """Gain change at a differential peak on the RF pins: the conversion's
+        own curve, from the two-tone staircase, the current that each tank side
+        draws over the supply, and the quad's headroom clipping each side
+        below it."""
         g, h_in, eta, z_tank, _ = self.at(setting, SETTINGS[setting])
-        mhz, prefix = round(SETTINGS[setting] / 1e6), PREFIX[setting]
-        gate = open_volts(power_dbm, SOURCE_OHMS) * self.block("gm", f"{prefix}h_src_{mhz}") * h_in
+        prefix = PREFIX[setting]
+        gate = pin_volts * h_in
         terms = (self.block("switching", prefix + name) for name in ("g1_ms", "g3_ma_per_v3", "g5_ma_per_v5"))
         pair = pair_compression(gate, *terms)
         side = 2 / math.pi * g * gate * pair * eta * z_tank / 2
-        return 20 * math.log10(pair * clamp_compression(side, self.block("gm", "headroom_v")))
+        lift = lift_compression(side, z_tank, *self.lift_curve(setting))
+        return 20 * math.log10(pair * lift * clamp_compression(side * lift, self.block("gm", "headroom_v")))
 
-    def p1db_dbm(self, setting, low=-40.0, high=10.0, step=0.25):
-        """First input level, rising from low, where the gain is 1 dB down, or
-        high, with a note, where the gain never falls that far."""
+    def compression_db(self, setting, power_dbm):
+        """Gain change at one input level, available from the 100 ohm source."""
+        mhz, prefix = round(SETTINGS[setting] / 1e6), PREFIX[setting]
+        pins = open_volts(power_dbm, SOURCE_OHMS) * self.block("gm", f"{prefix}h_src_{mhz}")
+        return self.pin_compression_db(setting, pins)
+
+    def chain_compression_db(self, setting, power_dbm):
+        """Gain change of the chain at one input level, available from the 50
+        ohm antenna source, with the LNA held linear."""
+        pins = open_volts(power_dbm, ANTENNA_OHMS) * self.block("lna", f"emf_gain_{setting}")
+        return self.pin_compression_db(setting, pins)
+
+    def compression_point(self, compression, label, low, high, step=0.25):
+        """First input level, rising from low, where compression(level) is 1 dB
+        down, or high, with a note, where the gain never falls that far."""
         level = low
-        while self.compression_db(setting, level) > -1:
+        while compression(level) > -1:
             level += step
             if level > high:
-                self.notes.append(f"setting {setting.upper()} does not compress by 1 dB up to {high:g} dBm; "
-                                  "the top level is given")
+                self.notes.append(f"{label} does not compress by 1 dB up to {high:g} dBm; the top level is given")
                 return high
         below, above = level - step, level
         for _ in range(40):
             middle = (below + above) / 2
-            below, above = (middle, above) if self.compression_db(setting, middle) > -1 else (below, middle)
+            below, above = (middle, above) if compression(middle) > -1 else (below, middle)
         return (below + above) / 2
+
+    def p1db_dbm(self, setting, low=-40.0, high=10.0):
+        return self.compression_point(lambda level: self.compression_db(setting, level),
+                                      f"setting {setting.upper()}", low, high)
+
+    def chain_p1db_dbm(self, setting, low=-60.0, high=0.0):
+        return self.compression_point(lambda level: self.chain_compression_db(setting, level),
+                                      f"the chain in setting {setting.upper()}", low, high)
 
     def noise_figure_db(self, setting):
         return ssb_noise_figure(self.block("noise", f"nf_held_{setting}"))
@@ -227,11 +315,25 @@ class Corner:
         found["iip3_dbm"] = min(found[f"iip3_{setting}_dbm"] for setting in SETTINGS)
         return found
 
+    def chain_figures(self):
+        """Gain from the RFIN pin, noise figure and P1dB of the LNA and mixer."""
+        found = {}
+        for setting in SETTINGS:
+            emf_gain = self.block("lna", f"emf_gain_{setting}")
+            mixer_held = 10 ** (self.block("noise", f"nf_held_{setting}") / 10)
+            found[f"chain_cg_{setting}_db"] = self.block("lna", f"gain_{setting}_db") + self.gain_db(setting)
+            found[f"chain_nf_{setting}_db"] = chain_noise_figure_db(self.block("lna", f"f_{setting}"), mixer_held,
+                                                                    emf_gain)
+            found[f"chain_p1db_{setting}_dbm"] = self.chain_p1db_dbm(setting)
+        self.notes.append("the chain's P1dB holds the LNA linear, so the mixer alone sets it; "
+                          "it reads high wherever the LNA compresses first")
+        return found
+
 
 # ----------------------------------------------------------------------------
 # block decks
 # ----------------------------------------------------------------------------
-DECKS = ("gm", "switching", "tank_lo", "ifbuf", "noise", "conv")
+DECKS = ("gm", "switching", "tank_lo", "tank_lift", "ifbuf", "noise", "lna", "conv", "chain_conv")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -262,7 +364,7 @@ def printed(config, corner, bench="model"):
     return {match[1]: match[2] for match in map(FIGURE.match, log.read_text().splitlines()) if match}
 
 
-BLOCK_PREFIXES = ("tank_lo", "switching", "ifbuf", "noise", "gm")
+BLOCK_PREFIXES = ("tank_lo", "tank_lift", "switching", "ifbuf", "noise", "gm", "lna")
 
 
 def blocks_from_log(path):
@@ -282,6 +384,29 @@ def blocks_from_log(path):
     return blocks
 
 
+def tank_lift_figures(folder):
+    """Current that each tank side draws over its small-signal current as both
+    sides are lifted over the supply, at each of LIFT_MV.
+
+    The small-signal part is the line through the first 50 mV of the sweep,
+    which the tank's own resistance already holds."""
+    figures = {}
+    for setting in SETTINGS:
+        plot = raw.read_one(folder / f"tank_lift_{setting}.raw")
+        lift = np.real(plot[plot.variables[0]])
+        current = np.real(plot["i(vsp)"] + plot["i(vsn)"]) / 2
+        if lift[-1] < LIFT_MV[-1] / 1e3 - 1e-6 or np.any(np.diff(lift) <= 0):
+            raise MeasureError(f"tank_lift_{setting}.raw does not sweep the lift up to {LIFT_MV[-1]} mV")
+        small = lift <= 0.05 + 1e-9
+        if np.count_nonzero(small) < 2:
+            raise MeasureError(f"tank_lift_{setting}.raw has fewer than two points in its first 50 mV")
+        slope, offset = np.polyfit(lift[small], current[small], 1)
+        excess = current - (offset + slope * lift)
+        for mv in LIFT_MV:
+            figures[f"i_{setting}_{mv}_ua"] = float(np.interp(mv / 1e3, lift, excess)) * 1e6
+    return figures
+
+
 def transistor_gains(folder):
     """Conversion gain of each setting at its own tone, from the conv deck's raw files."""
     gains = {}
@@ -290,6 +415,9 @@ def transistor_gains(folder):
         gain = post.conversion_gains(plot, *post.CONV_WINDOW, (rf_hz,))[rf_hz]
         gains[setting] = 20 * math.log10(gain)
     return gains
+
+
+BLOCKS = {**post.BLOCKS, "tank_lift": tank_lift_figures, "chain_conv": post.chain_figures}
 
 
 def main():
@@ -302,21 +430,26 @@ def main():
         blocks = {}
         for name in DECKS:
             printed = run_deck(name, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-            blocks[name] = post.BLOCKS[name](folder) if name in post.BLOCKS else printed
+            blocks[name] = BLOCKS[name](folder) if name in BLOCKS else printed
         corner = Corner(blocks)
         figures = corner.figures()
+        chain = corner.chain_figures()
         transistors = transistor_gains(folder)
+        chain_transistors = {setting: blocks["chain_conv"][f"cg_{setting}_db"] for setting in SETTINGS}
     except (ModelError, MeasureError, raw.RawError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
-    for name in ("gm", "switching", "tank_lo", "ifbuf"):
+    # block figures
+    for name in ("gm", "switching", "tank_lo", "tank_lift", "ifbuf", "lna"):
         for figure, value in blocks[name].items():
             print(f"{name}_{figure} = {value:.6g}")
     for setting in SETTINGS:
         print(f"noise_nf_held_{setting} = {blocks['noise'][f'nf_held_{setting}']:.6g}")
     for note in corner.notes:
         print(f"note: {note}", file=sys.stderr)
+
+    # mixer
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     for setting, value in transistors.items():
@@ -325,6 +458,16 @@ def main():
     for setting, error in zip(SETTINGS, errors):
         print(f"cg_{setting}_error_db = {error:.6g}")
     print(f"cg_error_db = {max(abs(error) for error in errors):.6g}")
+
+    # chain
+    for figure, value in chain.items():
+        print(f"{figure} = {value:.6g}")
+    for setting, value in chain_transistors.items():
+        print(f"transistor_chain_cg_{setting}_db = {value:.6g}")
+    errors = [chain[f"chain_cg_{setting}_db"] - chain_transistors[setting] for setting in SETTINGS]
+    for setting, error in zip(SETTINGS, errors):
+        print(f"chain_cg_{setting}_error_db = {error:.6g}")
+    print(f"chain_cg_error_db = {max(abs(error) for error in errors):.6g}")
     return 0
 
 

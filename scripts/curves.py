@@ -95,10 +95,9 @@ def main():
             "``signoff sim signoff/elkhorn.toml model`` run on the extracted macro. The tables give the",
             "gain change against the input level, available from the 100 ohm source, and the",
             "conversion gain against the IF. The conversion deck of the same run gives the",
-            "transistor figures in brackets. The model's tank is linear, so its compression leaves",
-            "out the off R-bank pfets, which begin to conduct when a tank side swings about 0.45 V",
-            "over the supply; where that sets the transistors' compression (setting C at ff_hot) the",
-            "model reads high, as signoff/pending lists under model_p1db_c.", ""]
+            "transistor figures in brackets. The compression takes in the current that each tank",
+            "side draws as it swings over the supply, where the off R-bank pfets begin to conduct",
+            "(the tank_lift deck), and the clipping of the quad's headroom below the supply.", ""]
     for setting, _ in STYLES:
         rows = [[f"{level}"] + [f"{models[corner][0].compression_db(setting, level):.2f}" for corner in corners]
                 for level in TABLE_LEVELS_DBM]

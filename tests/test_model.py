@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from elkhorn import model, post
-from elkhorn.measure import MeasureError
+from elkhorn.measure import MeasureError, open_volts
 from rawfiles import write_raw
 
 
@@ -80,6 +80,55 @@ def test_clamp_compression_of_a_sine_clipped_at_half_its_peak():
     assert model.clamp_compression(2.0, 1.0) == pytest.approx(0.609, abs=1e-3)
 
 
+def test_lift_current_of_a_half_wave_conductance():
+    # i = G v over the supply only: the fundamental of a half-wave is G a / 2
+    lifts = np.linspace(0, 0.8, 17)
+    assert model.lift_current(0.5, lifts, 2e-3 * lifts) == pytest.approx(0.5e-3, rel=1e-3)
+    # past the top of the table the last slope is held
+    assert model.lift_current(1.6, lifts, 2e-3 * lifts) == pytest.approx(1.6e-3, rel=1e-3)
+
+
+def test_lift_compression_of_a_half_wave_conductance():
+    # v + Z G v / 2 = a: with Z G = 0.5 the side reaches 0.8 of its linear peak
+    lifts = np.linspace(0, 0.8, 17)
+    assert model.lift_compression(0.4, 250.0, lifts, 2e-3 * lifts) == pytest.approx(0.8, rel=1e-4)
+    assert model.lift_compression(0.4, 250.0, lifts, 0 * lifts) == pytest.approx(1.0)
+
+
+def test_lift_compression_starts_at_the_knee():
+    # no current below a 0.4 V knee, so a smaller swing keeps its gain
+    lifts = np.linspace(0, 0.8, 17)
+    currents = 5e-3 * np.maximum(lifts - 0.4, 0)
+    assert model.lift_compression(0.35, 300.0, lifts, currents) == pytest.approx(1.0)
+    assert model.lift_compression(0.6, 300.0, lifts, currents) < 0.95
+
+
+# ----------------------------------------------------------------------------
+# receive chain
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("emf_gain", [0.5, 1.0, 3.0, 7.0, 30.0])
+def test_chain_noise_of_an_ideal_lna_and_a_noiseless_mixer(emf_gain):
+    assert model.chain_noise_figure_db(1.0, 1.0, emf_gain) == pytest.approx(6.93, abs=0.005)
+
+
+def test_chain_noise_of_a_known_case():
+    # F = 2.3 + 2.0 x 2 / 6.6 = 2.906, 4.63 dB, and 6.93 dB for switching and image
+    assert model.chain_noise_figure_db(2.3, 3.0, math.sqrt(6.6)) == pytest.approx(11.6, abs=0.05)
+
+
+def test_chain_noise_falls_with_the_lna_gain():
+    low = model.chain_noise_figure_db(2.0, 4.0, 2.0)
+    high = model.chain_noise_figure_db(2.0, 4.0, 8.0)
+    assert high < low
+    assert high > model.chain_noise_figure_db(2.0, 1.0, 8.0)
+
+
+def test_chain_input_of_a_known_pin_voltage():
+    # 0.28 V on the pins through a gain of 7 needs 40 mV peak EMF, 4 uW from 50 ohm
+    assert model.chain_input_dbm(0.28, 7.0) == pytest.approx(-23.98, abs=0.01)
+    assert model.chain_input_dbm(0.28, 14.0) == pytest.approx(-23.98 - 6.021, abs=0.01)
+
+
 # ----------------------------------------------------------------------------
 # one corner from synthetic block figures
 # ----------------------------------------------------------------------------
@@ -101,7 +150,20 @@ def synthetic_blocks(resistance=200.0, quality=4.0, g=0.036, h_in=0.95, h_src=0.
             tank[f"z_{setting}_{mhz}_ohm"] = model.tank_impedance(mhz * 1e6, resistance, centre, quality)
             ifbuf[f"gain_{setting}_{mhz}"] = h_buf
     noise = {"nf_held_a": 5.0, "nf_held_b": 6.0, "nf_held_c": 7.0}
-    return {"gm": gm, "switching": switching, "tank_lo": tank, "ifbuf": ifbuf, "noise": noise}
+    lift = {f"i_{setting}_{mv}_ua": 0.0 for setting in "abc" for mv in model.LIFT_MV}
+    lna = {}
+    for setting, gain in (("a", 7.0), ("b", 7.2), ("c", 6.8)):
+        lna.update({f"gain_{setting}_db": 20 * math.log10(gain / 0.55), f"emf_gain_{setting}": gain,
+                    f"f_{setting}": 2.3})
+    return {"gm": gm, "switching": switching, "tank_lo": tank, "tank_lift": lift, "ifbuf": ifbuf, "noise": noise,
+            "lna": lna}
+
+
+def lifted(blocks, setting, conductance, knee):
+    """A tank side that draws conductance x (lift - knee) over the knee."""
+    for mv in model.LIFT_MV:
+        blocks["tank_lift"][f"i_{setting}_{mv}_ua"] = conductance * max(mv / 1e3 - knee, 0) * 1e6
+    return blocks
 
 
 def test_corner_recovers_tank_and_gain():
@@ -152,12 +214,59 @@ def test_corner_p1db_falls_with_a_low_clamp():
     assert model.Corner(blocks).figures()["p1db_a_dbm"] < free - 3
 
 
+def test_corner_p1db_falls_when_the_tank_draws_current_over_the_supply():
+    free = model.Corner(synthetic_blocks()).figures()
+    # a knee above the free P1dB's swing changes nothing; a low one compresses C only
+    high = model.Corner(lifted(synthetic_blocks(), "c", 5e-3, 5.0)).figures()
+    low = model.Corner(lifted(synthetic_blocks(), "c", 5e-3, 0.1)).figures()
+    assert high["p1db_c_dbm"] == pytest.approx(free["p1db_c_dbm"], abs=1e-6)
+    assert low["p1db_c_dbm"] < free["p1db_c_dbm"] - 1
+    assert low["p1db_a_dbm"] == pytest.approx(free["p1db_a_dbm"], abs=1e-6)
+
+
 def test_corner_p1db_beyond_the_top_level_is_a_noted_bound():
     blocks = synthetic_blocks()
     blocks["switching"]["g3_ma_per_v3"] = -1e-6
     corner = model.Corner(blocks)
     assert corner.p1db_dbm("a") == 10.0
     assert "does not compress" in corner.notes[0]
+
+
+def test_chain_gain_is_the_lna_gain_plus_the_mixer_gain():
+    corner = model.Corner(synthetic_blocks())
+    chain = corner.chain_figures()
+    for setting in "abc":
+        lna_db = corner.block("lna", f"gain_{setting}_db")
+        assert chain[f"chain_cg_{setting}_db"] == pytest.approx(lna_db + corner.gain_db(setting), abs=1e-9)
+
+
+def test_chain_noise_takes_the_mixer_held_factor():
+    chain = model.Corner(synthetic_blocks()).chain_figures()
+    assert chain["chain_nf_b_db"] == pytest.approx(model.chain_noise_figure_db(2.3, 10 ** 0.6, 7.2), abs=1e-9)
+
+
+def test_chain_p1db_is_the_mixer_pin_voltage_from_50_ohm():
+    # the mixer compresses at the same pin voltage however it is driven
+    blocks = synthetic_blocks()
+    corner = model.Corner(blocks)
+    for setting in "abc":
+        mixer_dbm = corner.p1db_dbm(setting)
+        pins = open_volts(mixer_dbm, 100.0) * 0.95
+        expected = model.chain_input_dbm(pins, blocks["lna"][f"emf_gain_{setting}"])
+        assert corner.chain_p1db_dbm(setting) == pytest.approx(expected, abs=1e-3)
+
+
+def test_chain_notes_the_linear_lna():
+    corner = model.Corner(synthetic_blocks())
+    corner.chain_figures()
+    assert any("holds the LNA linear" in note for note in corner.notes)
+
+
+def test_chain_names_a_missing_lna_figure():
+    blocks = synthetic_blocks()
+    del blocks["lna"]["emf_gain_c"]
+    with pytest.raises(model.ModelError, match="emf_gain_c"):
+        model.Corner(blocks).chain_figures()
 
 
 def test_corner_names_a_missing_figure():
@@ -209,6 +318,42 @@ def test_tank_impedance_from_the_test_current(tmp_path):
     assert figures["z_a_200_ohm"] == pytest.approx(100, rel=1e-3)
     assert figures["z_b_125_ohm"] == pytest.approx(62.5, rel=1e-3)
     assert figures["z_c_300_ohm"] == pytest.approx(150, rel=1e-3)
+
+
+def lift_raws(tmp_path, knee=0.4, conductance=5e-3, small=0.5e-3, top=0.8):
+    lift = np.arange(0, top + 1e-9, 0.01)
+    for setting in "abc":
+        side = 4e-3 + small * lift + conductance * np.maximum(lift - knee, 0)
+        write_raw(tmp_path / f"tank_lift_{setting}.raw", "DC transfer characteristic",
+                  ["v(v-sweep)", "i(vsp)", "i(vsn)"], [lift, side, side])
+
+
+def test_tank_lift_takes_off_the_small_signal_line(tmp_path):
+    lift_raws(tmp_path)
+    figures = model.tank_lift_figures(tmp_path)
+    assert figures["i_a_0_ua"] == pytest.approx(0, abs=1e-6)
+    assert figures["i_b_300_ua"] == pytest.approx(0, abs=1e-6)
+    assert figures["i_c_600_ua"] == pytest.approx(1000, rel=1e-6)
+    assert len(figures) == 3 * len(model.LIFT_MV)
+
+
+def test_tank_lift_fails_on_a_short_sweep(tmp_path):
+    lift_raws(tmp_path, top=0.5)
+    with pytest.raises(MeasureError, match="800 mV"):
+        model.tank_lift_figures(tmp_path)
+
+
+def test_blocks_from_log_needs_the_lift_and_lna_figures(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("gm_headroom_v = 1\nswitching_g1_ms = 2\ntank_lo_z_a_200_ohm = 3\nifbuf_gain_a = 0.8\n"
+                   "noise_nf_held_a = 5\ntank_lift_i_a_0_ua = 0\nlna_f_a = 2.3\n")
+    blocks = model.blocks_from_log(log)
+    assert blocks["tank_lift"] == {"i_a_0_ua": 0.0}
+    assert blocks["tank_lo"] == {"z_a_200_ohm": 3.0}
+    assert blocks["lna"] == {"f_a": 2.3}
+    log.write_text(log.read_text().replace("lna_f_a = 2.3\n", ""))
+    with pytest.raises(model.ModelError, match="lna"):
+        model.blocks_from_log(log)
 
 
 def gm_raws(tmp_path, g1, falls=True, step=2.0):
