@@ -19,7 +19,9 @@ otherwise. R21 to R25 came from the model's block decks and the degeneration fau
 covered on the extracted core. R26 to R30 came from a fresh reading of the plan for
 setting C and the drawn macro, and R31 and R32 from reading the landed documents. From R26
 on, every row is covered on the drawn macro's extraction, where only the inductor model
-stays a schematic.
+stays a schematic. R33 to R41 came from a fresh reading of the plan for the receive front
+end and from reading what had landed (section 4); there the LNA is a schematic ahead of
+the drawn macro.
 
 2. Findings
 -----------
@@ -329,3 +331,100 @@ strap resistance added.
      - minor
      - Each row names its current run and figure.
      - Reading this table and doc/failures.rst.
+
+4. Review of the receive front end
+----------------------------------
+
+R33 to R37 came from a fresh reading of the plan for the LNA and the receive top, R38
+from what-if runs behind that plan, and R39 to R41 from reading what had landed. The LNA
+is a schematic and the mixer behind it the drawn macro's extraction; every run named here
+is ``signoff sim signoff/elkhorn.toml BENCH`` on that configuration unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R33
+     - The first chain formula folded the LNA's output noise by pi^2/4 while the mixer's
+       own estimate gives its source pi^2/2, so an ideal LNA ahead of a noiseless mixer
+       read 3.9 dB, under the 6.93 dB that the same convention gives the source alone.
+     - blocks
+     - The chain's held noise factor by Friis, F_L + (F_H - 1) 2 / A^2 with A the gain
+       from the antenna EMF to the mixer's pins, raised by 3.92 dB and 3.01 dB as the
+       mixer's estimate is, in the chain_noise deck and in the model alike.
+     - Tests ``test_chain_noise_of_an_ideal_lna_and_a_noiseless_mixer`` (F_L = F_H = 1
+       gives 6.93 dB for any A) and ``test_chain_noise_of_a_known_case``
+       (tests/test_model.py), and chain_noise at tt:
+       10.94 dB (A), 10.98 dB (B) and 10.99 dB (C) against 11 dB.
+   * - R34
+     - A single balun stage with 300 ohm and 100 ohm loads and 0.3 pF on each puts its
+       output poles 28 degrees apart against the 15 degree balance row.
+     - blocks
+     - The balun drives a light node (its loads 400 ohm and 119 ohm see about 0.11 pF),
+       and a second stage, a differential pair with equal 178 ohm loads, drives the
+       mixer's pins.
+     - lna bench at the five corners: balance within 0.57 dB and 8.0 degrees (rows
+       lna_balance_db and lna_balance_deg).
+   * - R35
+     - At ff_hot and 1.62 V a constant-gm bias runs about 1.44 times its tt current, so
+       a resistive common-gate load leaves the common-gate device and a quiet sink no
+       headroom.
+     - blocks
+     - The common-gate device in moderate inversion (1.3 mA, 15.4 mS with its body
+       effect), the common-source gate AC-coupled from the input node and biased on its
+       own, a W 32, L 0.5 sink over 210 ohm with its noise in the budget, and a row on the
+       common-gate device's Vds - Vdsat.
+     - lna bench at the five corners: Vds - Vdsat 0.415 V at worst (ff_hot, row
+       lna_headroom, at least 0.1 V); doc/lna_budget.rst gives the sink's share of the
+       noise factor (0.19).
+   * - R36
+     - The LNA's current lies outside the specification's power row, which describes the
+       mixer.
+     - margin
+     - The LNA runs from its own source in the power bench, which prints the mixer's
+       figure for the specification's row and the receive top's beside it.
+     - power at tt: the mixer 32.22 mW (row power), the LNA 11.46 mA (row lna_current,
+       at most 12 mA) and the receive top 52.9 mW (row rx_power, at most 55 mW).
+   * - R37
+     - A constant-gm reference has a zero-current state, and benches that start from an
+       operating point hide it.
+     - blocks
+     - Start-up devices MS1 to MS3 pull the reference's PMOS gate down while its NMOS gate
+       is low, as in the mixer's tail reference.
+     - startup at the five corners: the LNA's current 20 us after the supply ramp over its
+       operating-point value, 1.000 (row lna_startup, 0.95 to 1.05).
+   * - R38
+     - A single balun stage gives about 8 dB from the EMF and leaves the chain's estimate
+       at 11.6 dB, no lower than the mixer's own 11.7 dB.
+     - blocks
+     - Two stages: about 20 dB from the RFIN pin (14 dB from the EMF) with an LNA noise
+       figure near 3.8 dB at tt.
+     - lna and chain_noise: LNA gain 17.29 dB (ss_hot) to 22.58 dB (ff_cold), noise figure
+       3.49 dB to 4.56 dB, chain estimate 10.99 dB at worst at tt; chain_p1db at the five
+       corners (row chain_p1db, at least -28 dBm).
+   * - R39
+     - The degeneration fault reran conv at every corner and took half of CI's faults
+       time.
+     - margin
+     - Rows gm_a, gm_b and gm_c on the gm bench's transconductance (at least 21, 20 and
+       16 mS), which the degeneration fault moves; the fault now names gm_a, and the
+       model fault stays on the model.
+     - The faults check in CI: degeneration_legs fails spec:gm_a.
+   * - R40
+     - A P1dB at the top of the staircase, where the gain had not fallen 1 dB, was printed
+       as a figure.
+     - minor
+     - The README and doc/results.rst mark such a figure as a bound ("above"), as the
+       bench's note does.
+     - Reading the README and doc/results.rst.
+   * - R41
+     - The README gave one CI run's time.
+     - minor
+     - The README states each clean-clone CI run's wall time with its commit.
+     - Reading the README.

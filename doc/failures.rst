@@ -358,3 +358,23 @@ shares one 110 ohm tail resistor, whose replica sets the gate bias: its current 
 reference whatever the drain voltage, and its common-mode feedback holds the outputs
 within 0.57 dB and 4.4 degrees of opposition at the five corners, with 19.1 dB to 25.1 dB
 of gain (lna bench).
+
+35. The chain compressed before -28 dBm at the cold corners
+-----------------------------------------------------------
+
+The first receive top read a chain input P1dB of -28.08 dBm at tt (chain_p1db bench, LNA
+schematic, extracted macro), under the -28 dBm row, and about -30 dBm at ff_cold in a
+shorter staircase run outside CI. Probing the LNA's nodes in that run showed the output
+pair compressing first: at -28 dBm its differential output had lost 0.62 dB at tt and
+1.04 dB at ff_cold while the first stage had lost under 0.1 dB. The W 96 pair sat near
+weak inversion (gm 16.2 mS on 1.15 mA at tt), and at ff_cold its gm rose 44% on 9% more
+current, so the LNA's gain spread 6.1 dB over the corners and the mixer behind it, which
+also gains most at ff_cold, took a larger swing there. Three changes were run at all five
+corners: a W 32 pair (ff_cold -28.49 dBm, and the chain's noise estimate rose to
+11.03 dB at tt), the W 32 pair with 4% more common-source current and a 255 ohm sink
+degeneration (ff_cold -28.52 dBm, ss_cold -27.81 dBm, noise estimate 10.93 dB), and a W 64
+pair with 20 ohm of degeneration a side, 4% more common-source current and 178 ohm loads.
+The last keeps every LNA and chain row: the degeneration linearises the pair and cuts
+its gm's rise at ff_cold to 29%. Its margins are thin (section 11 of the datasheet), and
+the cause, gm/Id rising at the cold corners at a current that the constant-gm reference
+does not lower, stays with the LNA's reference.

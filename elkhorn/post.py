@@ -155,6 +155,48 @@ def p1db(folder):
 
 
 # ----------------------------------------------------------------------------
+# chain_p1db
+# ----------------------------------------------------------------------------
+# dBm available from 50 ohm at the RFIN pin: the small-signal step, then
+# nine 70 ns steps 2 dB apart, on the p1db bench's timing
+CHAIN_P1DB_LEVELS_DBM = (-60,) + tuple(range(-34, -17, 2))
+CHAIN_P1DB_WINDOWS = ((60e-9, 100e-9),) + tuple((139e-9 + 70e-9 * step, 179e-9 + 70e-9 * step) for step in range(9))
+
+
+def chain_p1db(folder):
+    levels = CHAIN_P1DB_LEVELS_DBM[1:]
+    points = []
+    for setting, rf_hz in RF_HZ.items():
+        plot = raw.read_one(folder / f"chain_p1db_{setting}.raw")
+        time = np.real(plot["time"])
+        pin = np.real(plot["v(rfin)"])
+        out = np.real(_differential(plot, "ifp", "ifn"))
+        mixer = np.real(_differential(plot, "xdut.rfp", "xdut.rfn"))
+        gains, lna_gains, swings = [], [], []
+        for start, stop in CHAIN_P1DB_WINDOWS:
+            rf_amp, _ = tone(time, pin, rf_hz, start, stop)
+            if_amp, _ = tone(time, out, rf_hz - LO_HZ, start, stop)
+            swing, _ = tone(time, mixer, rf_hz, start, stop)
+            if min(rf_amp, if_amp, swing) <= 0:
+                raise MeasureError(f"setting {setting.upper()} has no tone in the window from {start:g} s")
+            gains.append(20 * math.log10(if_amp / rf_amp))
+            lna_gains.append(20 * math.log10(swing / rf_amp))
+            swings.append(swing)
+        point, reached = compression_point(levels, gains[1:], gains[0])
+        if not reached:
+            print(f"note: setting {setting.upper()} did not compress by 1 dB up to {point:g} dBm; the top level is given")
+        _print(f"chain_p1db_{setting}_dbm", point)
+        _print(f"small_gain_{setting}_db", gains[0])
+
+        # mixer-pin swing and the LNA's own gain drop at the point
+        swing_db = np.interp(point, levels, 20 * np.log10(swings[1:]))
+        _print(f"mixer_swing_{setting}_v", 10 ** (swing_db / 20))
+        _print(f"lna_drop_{setting}_db", lna_gains[0] - float(np.interp(point, levels, lna_gains[1:])))
+        points.append(point)
+    _print("chain_p1db_dbm", worst(points, "min"))
+
+
+# ----------------------------------------------------------------------------
 # iso
 # ----------------------------------------------------------------------------
 def iso(folder):
@@ -420,6 +462,7 @@ BLOCKS = {"gm": gm_figures, "switching": switching_figures, "tank_lo": tank_lo_f
 
 BENCHES = {"main": main_bench, "ac": ac, "conv": conv, "p1db": p1db, "iso": iso,
            "chain_conv": _printing(chain_figures),
+           "chain_p1db": chain_p1db,
            **{name: _printing(figures) for name, figures in BLOCKS.items()}}
 
 

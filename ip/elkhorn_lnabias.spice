@@ -37,7 +37,7 @@ XRSD  sd    VSS   VSS        sky130_fd_pr__res_high_po W=0.5  L=4
 * ----------------------------------------------------------------------------
 * common-gate gate: replica at one sixteenth, source on a resistor
 * ----------------------------------------------------------------------------
-* The replica's source sets the input node: about 0.52 V at tt, which
+* The replica's source sets the input node: about 0.53 V at tt, which
 * scales as I times R, like the sink's degeneration drop beneath it.
 XMPG  VBCG  pg    VDD   VDD  sky130_fd_pr__pfet_01v8   W=80   L=1    nf=16  ad=23.2   as=23.2   pd=169.28  ps=169.28
 XM1R  VBCG  VBCG  xr    VSS  sky130_fd_pr__nfet_01v8   W=3.5  L=0.15 nf=1   ad=1.015  as=1.015  pd=7.58    ps=7.58
@@ -45,16 +45,16 @@ XM1R  VBCG  VBCG  xr    VSS  sky130_fd_pr__nfet_01v8   W=3.5  L=0.15 nf=1   ad=1
 XRXR  xr    VSS   VSS        sky130_fd_pr__res_high_po W=1    L=17
 
 * ----------------------------------------------------------------------------
-* common-source gate: diode at 1/85 of the common-source device
+* common-source gate: diode at 1/89 of the common-source device
 * ----------------------------------------------------------------------------
 XMPC  VBCS  pg    VDD   VDD  sky130_fd_pr__pfet_01v8   W=80   L=1    nf=16  ad=23.2   as=23.2   pd=169.28  ps=169.28
-XM2R  VBCS  VBCS  VSS   VSS  sky130_fd_pr__nfet_01v8   W=2.82 L=0.15 nf=1   ad=0.818  as=0.818  pd=6.22    ps=6.22
+XM2R  VBCS  VBCS  VSS   VSS  sky130_fd_pr__nfet_01v8   W=2.7  L=0.15 nf=1   ad=0.783  as=0.783  pd=5.98    ps=5.98
 
 * ----------------------------------------------------------------------------
 * output-pair gates: diode at 1/15 of one side, source on the tail's replica
 * ----------------------------------------------------------------------------
 XMP3  VB2   pg    VDD   VDD  sky130_fd_pr__pfet_01v8   W=80   L=1    nf=16  ad=23.2   as=23.2   pd=169.28  ps=169.28
-XM3R  VB2   VB2   tr    VSS  sky130_fd_pr__nfet_01v8   W=6.4  L=0.15 nf=1   ad=1.856  as=1.856  pd=13.38   ps=13.38
+XM3R  VB2   VB2   tr    VSS  sky130_fd_pr__nfet_01v8   W=4.27 L=0.15 nf=1   ad=1.238  as=1.238  pd=9.12    ps=9.12
 * 2.7 kohm
 XRT3R tr    VSS   VSS        sky130_fd_pr__res_high_po W=1    L=7
 .ends elkhorn_lnabias

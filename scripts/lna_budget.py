@@ -25,18 +25,19 @@ SOURCE_OHMS = 50.0
 RF_HZ = 2.2e9
 MIXER_PIN_F = 0.47e-12          # mixer's RF pin, extracted macro, each side
 OUTPUT_DRAIN_F = 0.13e-12       # output pair's drain, load resistor and wiring
-FIRST_NODE_F = 0.12e-12         # first-stage drains, coupling plates, pair gates
+FIRST_NODE_F = 0.11e-12         # first-stage drains, coupling plates, pair gates
 COUPLING = 0.94                 # common-source gate over input node (6.3 pF over 0.4 pF)
-PAIR_COUPLING = 0.95            # pair gate over first-stage drain (3.2 pF over 0.17 pF)
-R1, R2, R3 = 400.0, 122.0, 165.0
+PAIR_COUPLING = 0.97            # pair gate over first-stage drain (3.2 pF over 0.1 pF)
+R1, R2, R3 = 400.0, 119.0, 178.0
 SINK_DEGENERATION = 210.0
+PAIR_DEGENERATION = 20.9        # each side of the output pair
 BIAS_MA = 0.55                  # reference and five replica branches
 # device: (W um, L um, fingers, current A, source volts, drain volts)
 DEVICES = {
-    "common gate":    (56, 0.15, 14, 1.30e-3, 0.53, 1.28),
-    "common source":  (240, 0.15, 60, 6.90e-3, 0.0, 0.55),
-    "output pair":    (96, 0.15, 24, 1.15e-3, 0.25, 1.60),
-    "sink":           (32, 0.5, 4, 1.30e-3, 0.27, 0.53),
+    "common gate":    (56, 0.15, 14, 1.29e-3, 0.53, 1.28),
+    "common source":  (240, 0.15, 60, 7.23e-3, 0.0, 0.55),
+    "output pair":    (64, 0.15, 16, 1.20e-3, 0.27, 1.59),
+    "sink":           (32, 0.5, 4, 1.29e-3, 0.28, 0.53),
 }
 # the mixer at tt, extracted macro: held noise figure against 100 ohm and
 # conversion gain (noise and conv benches), and its input compression
@@ -142,7 +143,8 @@ def two_stages(points):
     first, first_phase = pole(R1, FIRST_NODE_F)
     output, _ = pole(R3, MIXER_PIN_F + OUTPUT_DRAIN_F)
     first_gain = gm1 * R1 * first                       # each side, from the pin
-    second_gain = gm3 * R3 * output * PAIR_COUPLING
+    pair_gm = gm3 / (1 + gm3 * PAIR_DEGENERATION)
+    second_gain = pair_gm * R3 * output * PAIR_COUPLING
     pin_gain = 2 * first_gain * second_gain
 
     # noise factor, balanced stage and full cancellation
@@ -155,9 +157,10 @@ def two_stages(points):
         "loads R1 and R2": SOURCE_OHMS / R1 * (1 / (gm1 * SOURCE_OHMS) ** 2) + SOURCE_OHMS * R2 / R1 ** 2
                            / (gm1 * SOURCE_OHMS) ** 2,
         "sink": sink_conductance * SOURCE_OHMS,
-        "output pair": 2 * points["output pair"][4] / (gm3 * SOURCE_OHMS * (gm1 * R1 * first * PAIR_COUPLING) ** 2),
+        "output pair": 2 * (points["output pair"][4] / gm3 + PAIR_DEGENERATION)
+                       / (SOURCE_OHMS * (gm1 * R1 * first * PAIR_COUPLING) ** 2),
     }
-    return {"gm1": gm1, "gm2": gm2, "gm3": gm3, "first": first, "first_phase": first_phase,
+    return {"gm1": gm1, "gm2": gm2, "gm3": gm3, "pair_gm": pair_gm, "first": first, "first_phase": first_phase,
             "pin_gain": pin_gain, "terms": terms, "factor": 1 + sum(terms.values()),
             "match": 1 / gm1}
 
@@ -203,7 +206,7 @@ def main():
           f"is then bounded by 2 gm1 / (omega C), {single_gain_db:.1f} dB however large R is, under the 17 dB row, "
           f"and with gm2 Rs = 1 its common-source noise alone gives a noise figure of {single_nf_db:.1f} dB. The "
           f"LNA therefore has two stages: the balun with R1 = {R1:.0f} ohm and R2 = {R2:.0f} ohm on a light node "
-          f"({FIRST_NODE_F * 1e12:.2f} pF), and a differential pair with {R3:.0f} ohm loads into the mixer.\n")
+          f"({FIRST_NODE_F * 1e12:.2f} pF), and a differential pair with {PAIR_DEGENERATION:.0f} ohm of degeneration a side and {R3:.0f} ohm loads into the mixer.\n")
 
     print("3. Gain, match and noise at tt\n------------------------------\n")
     print("The following table gives the two-stage budget.\n")
@@ -216,7 +219,7 @@ def main():
         ("1 / (gm + gmb) alone (ohm)", budget["match"]),
         ("common source gm2 (mS), gm2 R2 / gm1 R1", budget["gm2"] * 1e3),
         ("first-stage pole loss (dB)", 20 * math.log10(budget["first"])),
-        ("output pair gm (mS)", budget["gm3"] * 1e3),
+        ("output pair gm, degenerated Gm (mS)", f"{budget['gm3'] * 1e3:.1f}, {budget['pair_gm'] * 1e3:.1f}"),
         ("gain, RFIN pin to mixer pins (dB)", pin_gain_db),
     ]
     rows[2] = (rows[2][0], f"{budget['gm2'] * 1e3:.1f}, {budget['gm2'] * R2 * COUPLING / (budget['gm1'] * R1):.2f}")

@@ -300,3 +300,48 @@ def test_post_main_fails_without_setting_c(tmp_path):
     main_raw(tmp_path, {"a": (30, 7), "b": (55, 15), "c": (14, 2)})
     with pytest.raises(MeasureError, match="setting C"):
         post.main_bench(tmp_path, codes_file)
+
+
+def chain_p1db_raw(path, rf_hz, lna_knee_dbm=None, mixer_knee_dbm=None):
+    """A staircase at the RFIN pin, the LNA's 22 dB into the mixer's pins and
+    30 dB of conversion, either stage compressing as a cubic."""
+    time = np.arange(0, 740e-9 + 1e-15, 5e-12)
+    step = np.clip(np.floor((time - 110e-9) / 70e-9).astype(int) + 1, 0, len(post.CHAIN_P1DB_LEVELS_DBM) - 1)
+    # matched: half the open-circuit voltage reaches the pin
+    pin = np.array([open_volts(level, 50) / 2 for level in post.CHAIN_P1DB_LEVELS_DBM])[step]
+
+    def squeeze(amplitude, knee_dbm):
+        if knee_dbm is None:
+            return amplitude
+        return amplitude * (1 - (1 - 10 ** (-1 / 20)) * (amplitude / (open_volts(knee_dbm, 50) / 2)) ** 2)
+
+    mixer = 12.59 * squeeze(pin, lna_knee_dbm)
+    out = 31.6 * squeeze(mixer / 12.59, mixer_knee_dbm)
+    rf = np.sin(2 * math.pi * rf_hz * time)
+    tank = np.sin(2 * math.pi * (rf_hz - post.LO_HZ) * time)
+    write_raw(path, "Transient Analysis", ["time", "v(ifp)", "v(ifn)", "v(rfin)", "v(xdut.rfp)", "v(xdut.rfn)"],
+              [time, out * tank / 2, -out * tank / 2, pin * rf, mixer * rf / 2, -mixer * rf / 2])
+
+
+def test_post_chain_p1db_figures(tmp_path, capsys):
+    # A: the mixer compresses at -27 dBm; B: the LNA at -24 dBm; C: neither
+    chain_p1db_raw(tmp_path / "chain_p1db_a.raw", post.RF_HZ["a"], mixer_knee_dbm=-27)
+    chain_p1db_raw(tmp_path / "chain_p1db_b.raw", post.RF_HZ["b"], lna_knee_dbm=-24)
+    chain_p1db_raw(tmp_path / "chain_p1db_c.raw", post.RF_HZ["c"])
+    assert post.main(["post", "chain_p1db", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.strip().split("\n")
+    notes = [line for line in lines if line.startswith("note:")]
+    printed = dict(line.split(" = ") for line in lines if not line.startswith("note:"))
+    # 2 dB steps read a cubic's point about 0.14 dB early
+    assert float(printed["chain_p1db_a_dbm"]) == pytest.approx(-27, abs=0.2)
+    assert float(printed["chain_p1db_b_dbm"]) == pytest.approx(-24, abs=0.2)
+    assert float(printed["chain_p1db_c_dbm"]) == -18
+    assert len(notes) == 1 and "setting C" in notes[0]
+    assert float(printed["chain_p1db_dbm"]) == float(printed["chain_p1db_a_dbm"])
+    for setting in post.SETTINGS:
+        assert float(printed[f"small_gain_{setting}_db"]) == pytest.approx(20 * math.log10(31.6), abs=0.02)
+    # a linear LNA puts 22 dB over the pin's level on the mixer's pins
+    point = float(printed["chain_p1db_a_dbm"])
+    assert float(printed["mixer_swing_a_v"]) == pytest.approx(12.59 * open_volts(point, 50) / 2, rel=2e-3)
+    assert float(printed["lna_drop_a_db"]) == pytest.approx(0, abs=0.01)
+    assert float(printed["lna_drop_b_db"]) == pytest.approx(1, abs=0.1)
