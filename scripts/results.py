@@ -35,8 +35,17 @@ FIGURES = {
     "ifbuf": ["gain_a", "gain_b", "gain_c", "bw_ghz"],
     "model": ["cg_a_db", "cg_b_db", "cg_c_db", "cg_error_db", "centre_a_mhz", "bw_a_mhz", "centre_b_mhz", "bw_b_mhz",
               "centre_c_mhz", "bw_c_mhz", "p1db_dbm", "p1db_c_dbm", "iip3_dbm", "iip3_c_dbm", "nf_a_db", "nf_b_db",
-              "nf_c_db", "l_a_nh", "c_a_pf", "c_b_pf", "c_c_pf", "eta_a", "eta_b", "eta_c"],
+              "nf_c_db", "l_a_nh", "c_a_pf", "c_b_pf", "c_c_pf", "eta_a", "eta_b", "eta_c", "chain_cg_a_db",
+              "chain_cg_b_db", "chain_cg_c_db", "chain_cg_error_db", "chain_nf_a_db", "chain_nf_b_db", "chain_nf_c_db"],
+    "lna": ["s11_db", "gain_db", "nf_db", "balance_db", "balance_deg", "headroom_v", "current_ma"],
+    "chain_conv": ["cg_a_db", "cg_b_db", "cg_c_db", "lna_gain_a_db", "lo_at_rfin_dbm"],
+    "chain_noise": ["nf_lna_a_db", "nf_a_db", "nf_b_db", "nf_c_db"],
+    "chain_p1db": ["chain_p1db_a_dbm", "chain_p1db_b_dbm", "chain_p1db_c_dbm", "chain_p1db_dbm", "lna_drop_a_db"],
 }
+# A compression point at the top of its bench's staircase is a bound: the gain
+# had not fallen 1 dB there (the bench prints a note). The tops are the p1db
+# bench's -8 dBm and the chain_p1db bench's -18 dBm.
+STAIRCASE_TOP = {"p1db": -8.0, "chain_p1db": -18.0}
 # Electrical characteristics: (label, limit, transistor bench and figure, model figure or None)
 SUMMARY = [
     ("Conversion gain A (dB)", "5 min", ("conv", "cg_a_db"), "cg_a_db"),
@@ -60,6 +69,16 @@ SUMMARY = [
     ("SSB NF estimate C (dB)", "16 max at tt", ("noise", "nf_c_db"), "nf_c_db"),
     ("Power (mW)", "35 max at tt", ("power", "power_mw"), None),
     ("LO-to-IF isolation (dB)", "40 min at tt", ("iso", "lo_if_db"), None),
+    ("LNA S11 (dB)", "-10 max", ("lna", "s11_db"), None),
+    ("LNA gain, RFIN pin to mixer pins (dB)", "17 min", ("lna", "gain_db"), None),
+    ("LNA noise figure (dB)", "5 max", ("lna", "nf_db"), None),
+    ("Chain conversion gain A (dB)", "24 min", ("chain_conv", "cg_a_db"), "chain_cg_a_db"),
+    ("Chain conversion gain B (dB)", "19 min", ("chain_conv", "cg_b_db"), "chain_cg_b_db"),
+    ("Chain conversion gain C (dB)", "24 min", ("chain_conv", "cg_c_db"), "chain_cg_c_db"),
+    ("Chain input P1dB (dBm)", "-28 min", ("chain_p1db", "chain_p1db_dbm"), None),
+    ("Chain NF estimate A (dB)", "11 max at tt", ("chain_noise", "nf_a_db"), "chain_nf_a_db"),
+    ("Chain NF estimate B (dB)", "11 max at tt", ("chain_noise", "nf_b_db"), "chain_nf_b_db"),
+    ("Chain NF estimate C (dB)", "11 max at tt", ("chain_noise", "nf_c_db"), "chain_nf_c_db"),
 ]
 LINE = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
 
@@ -93,6 +112,15 @@ def shorten(cell):
         return cell
 
 
+def bound(bench, name, cell):
+    """Marks a compression point at the top of its staircase as a bound."""
+    try:
+        at_top = name.endswith("_dbm") and bench in STAIRCASE_TOP and float(cell) >= STAIRCASE_TOP[bench]
+    except ValueError:
+        return cell
+    return f"above {cell}" if at_top else cell
+
+
 def table(header, rows):
     widths = [max(len(row[index]) for row in rows + [header]) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -109,7 +137,9 @@ def main():
             f"``signoff sim {CONFIG} BENCH --corner {','.join(corners)}`` with and without",
             "``--schematic``. The extracted view is the drawn macro's Magic extraction with its fingers",
             "merged and its strap resistances added; only the inductor model is a schematic.",
-            "Where a bench runs mismatch samples, the range over the samples is given, worst first.", ""]
+            "Where a bench runs mismatch samples, the range over the samples is given, worst first.",
+            "A compression point marked \"above\" is the top of its bench's staircase, where the gain had",
+            "not fallen 1 dB: a bound, not a figure. The LNA is a schematic in both views.", ""]
     views = {}
     for bench in FIGURES:
         views[bench] = [run(bench, corners, True), run(bench, corners, False)]
@@ -119,7 +149,8 @@ def main():
     for label, limit, transistors, modelled in SUMMARY:
         row = [label, limit]
         for corner in corners:
-            cells = [view.get((corner, transistors[1]), "none") for view in views[transistors[0]]] if transistors else ["-", "-"]
+            cells = [bound(transistors[0], transistors[1], shorten(view.get((corner, transistors[1]), "none")))
+                     for view in views[transistors[0]]] if transistors else ["-", "-"]
             cells.append(views["model"][1].get((corner, modelled), "none") if modelled else "-")
             row.append(" / ".join(shorten(cell) for cell in cells))
         rows.append(row)
@@ -129,7 +160,8 @@ def main():
     text += table(["figure", "limit"] + corners, rows)
 
     for bench, names in FIGURES.items():
-        rows = [[name] + [" / ".join(view.get((corner, name), "none") for view in views[bench]) for corner in corners]
+        rows = [[name] + [" / ".join(bound(bench, name, view.get((corner, name), "none")) for view in views[bench])
+                          for corner in corners]
                 for name in names]
         text += [bench, "-" * len(bench), "", f"Figures of the {bench} bench, schematic / extracted.", ""]
         text += table(["figure"] + corners, rows)

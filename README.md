@@ -17,6 +17,16 @@ IF buffer), drawn in Magic from the PDK's device generators, with the tank nets 
 OUTN brought out as pins for the inductors. Every row is signed off on the macro's
 extraction, and only the inductor model is simulated from a schematic.
 
+The mixer is usable alone, from a 100 ohm differential RF source at RFP and RFN. For the
+radio's 50 ohm single-ended antenna port it also has a receive top, elkhorn_rx
+(ip/elkhorn_rx.spice): elkhorn_lna, an inductorless noise-cancelling balun LNA (a
+common-gate stage that matches 50 ohm, a common-source stage that cancels its noise and
+gives the opposite phase, and a degenerated differential pair into the mixer's pins, on
+its own constant-gm reference), takes RFIN in place of RFP and RFN, with every other
+port of the mixer unchanged and the LNA on its own supply pin VDD_LNA. It gives about
+20 dB from the RFIN pin into the mixer's pins and brings the chain's noise estimate under
+11 dB at tt. The LNA is a schematic in this release; it is drawn in the next step.
+
 ```
                  VDD ─────────┬────────────────────────┬──────────
                         40 nH pi model           40 nH pi model        outside the macro
@@ -31,6 +41,14 @@ extraction, and only the inductor model is simulated from a schematic.
   ╚═════════════════════════▲══════════════════════════════════════════════════════════╝
                             │ C5 to C0, R4 to R0, GAIN_LOW
   CLK, RST_N, SETTING[1:0] ─► elkhorn_ctrl ─► SETTING_ERROR
+
+  receive top elkhorn_rx: the mixer above, with the LNA's outputs on RFP and RFN
+
+                  ┌─ elkhorn_lna (schematic) ────────────────────────────────────┐
+  RFIN ──► 25 pF ─┼─► common gate, 400 ohm ─────────────┬─► pair, 20 ohm a side ─┼──► RFP, RFN
+  50 ohm          │   └─► common source and cascode ────┘   and 178 ohm loads    │
+                  │   constant-gm reference, start-up and replicas ◄── VDD_LNA   │
+                  └──────────────────────────────────────────────────────────────┘
 ```
 
 ## 1. Results
@@ -181,13 +199,13 @@ the stretch three-setting bandwidth match, the model's P1dB for setting C at ff_
 receive front end (LNA) that is not built yet, and three PDK findings, which signoff does
 not judge.
 
-Other targets, outside CI: `make crossings` runs the benches at the corners and the eight
-crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
+Other targets, outside CI: `make crossings` runs the benches (the LNA's lna, chain_conv and startup among them) at the
+corners and the eight crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
 model figures at the five corners to doc/results.rst (the two took 27 and 47 minutes when
 started together on 8 cores), `make curves`
 runs the model at the five corners and writes its compression and gain curves
 (doc/model_curves.rst and two plots), `make budget` writes the error budget
-(doc/error_budget.rst), `make codes` repeats the code search on the extracted macro and
+(doc/error_budget.rst) and the LNA's hand budget (doc/lna_budget.rst), `make codes` repeats the code search on the extracted macro and
 writes ip/codes.spice and rtl/elkhorn_codes.svh, `make layout-plot` and `make ac-plot` draw
 the datasheet's pictures, and `make logic` and `make flow` run the control logic's bench and
 its stock OpenROAD flow.
@@ -196,7 +214,7 @@ its stock OpenROAD flow.
 
 | Folder | Contents |
 |--------|----------|
-| ip/ | one SPICE subcircuit per block, the C bank's generator, the generated bank codes |
+| ip/ | one SPICE subcircuit per block (the mixer's, the LNA and its reference, the receive top), the C bank's generator, the generated bank codes |
 | layout/ | the macro's and the core's Magic Tcl scripts, one file per block, the extraction configuration |
 | rtl/ | elkhorn_ctrl and its generated code table |
 | tb/ | the control logic's self-checking bench and reset test |
@@ -206,9 +224,10 @@ its stock OpenROAD flow.
 | signoff/ | the three sign-off configurations, the locked limits, the pending list |
 | crossings/ | the configuration of the crossings, which CI does not run |
 | tests/ | pytest tests, test cases and planted faults |
-| doc/ | datasheet, results, crossings, error budget, design review, design failures |
+| doc/ | datasheet, results, crossings, error budget, LNA budget, design review, design failures |
 
 The design follows the tunable Gilbert mixer of "CMOS Wide Tuning Gilbert Mixer with
 Controllable IF Bandwidth in Upcoming RF Front End for Multi-Band Multi-Standard
 Applications" (J. Ren, doctoral dissertation, Wright State University, 2022), sections 2.3
-and 3.1 to 3.2.
+and 3.1 to 3.2, and its LNA follows the noise-cancelling common-gate and common-source
+balun of sections 5.8.1 and 5.8.3 and the LNA-mixer integration of sections 6.1 to 6.3.
