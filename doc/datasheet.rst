@@ -226,7 +226,8 @@ least -5 dBm). With every degeneration leg at 1.04 kohm instead of 104 ohm (faul
 degeneration_legs), the transistors' gain A at tt fell from 10.58 dB to -10.41 dB (conv,
 extracted core) and the model's from 10.55 dB to -10.47 dB, in a model bench at tt on the
 faulted copy's extraction made outside CI before the gain step and the macro were added.
-CI runs the fault on both rows, cg_a and model_gain_a, on the extracted macro.
+CI runs the fault on the extracted macro twice: on the gm bench's row gm_a (the pair's
+transconductance in A, at least 21 mS), and on the model's row model_gain_a.
 
 ``make curves`` runs the model bench at the five corners and evaluates each corner's model
 over input level and IF (scripts/curves.py). The plots below are its output: the gain
@@ -240,8 +241,8 @@ five tones of the same run as dots. Its tables are in doc/model_curves.rst.
 7. Crossings
 ------------
 
-``make crossings`` runs the ac, conv, p1db, gm, tank, cbank, startup, power, ifbuf and
-model benches on the extracted macro at the five corners and at the eight crossings of ss
+``make crossings`` runs the ac, conv, p1db, gm, tank, cbank, startup, power, ifbuf,
+model, lna and chain_conv benches on the extracted macro at the five corners and at the eight crossings of ss
 devices with low R and C and ff devices with high R and C, at both supply ends and both
 temperature ends. Its generated report is doc/crossings.rst, with every row judged at
 every corner and crossing and the misses listed. Over corners and crossings the
@@ -257,6 +258,18 @@ devices with low R and C (0.728 to 0.740 against 0.8), where the conversion band
 stays within its limits (49.1 MHz to 53.1 MHz in A), and the stretch row bw_match3 (the
 three settings' held bandwidths within 10% of their mean) at ss_hot (14.1%) and at the
 two hot crossings of ff devices with high R and C (13.2% at 1.62 V, 11.2% at 1.98 V).
+
+The receive top's benches (LNA schematic, extracted macro) hold the LNA's gain at or
+above 17.27 dB (ss devices, low R and C, 1.62 V, 85 C), its noise figure at or under
+4.78 dB (the same crossing), its balance within 0.80 dB and 7.97 degrees, its common-gate
+Vds - Vdsat at or above 0.40 V and the LO at the RFIN pin at or under -128.2 dBm, and the
+LNA's start-up ratio is 1.000 at every corner and crossing. Two LNA rows miss at one
+crossing, ff devices at 1.62 V, 85 C and high R and C, and both are listed in
+signoff/pending: S11 reads -9.71 dB (at most -10 dB), because the input node's
+conductance falls to 12.6 mS as the reference's res_high_po rises, and the chain's
+conversion gain A 23.76 dB (at least 24 dB), where the mixer's own gain A is at its lowest
+(6.11 dB). Setting B and C's chain gains hold there (19.65 dB and 24.11 dB). Three changes
+to the common-gate stage were run and none reached -10 dB (doc/failures.rst, failure 36).
 
 8. Layout
 ---------
@@ -501,5 +514,6 @@ match, a stretch row that misses 10% at ss_hot (14.1%, extracted macro) and at t
 crossings of ff devices with high R and C (13.2% and 11.2%), and three findings in the
 PDK's files that the project cannot change. Every row of the LNA and the receive chain is
 met at the five corners with the LNA as a schematic, some with thin margins (section 11);
-the LNA is drawn in the next step. The crossings of section 7 run the lna, chain_conv and
-startup benches as well, and doc/crossings.rst lists where the LNA's rows miss there.
+the LNA is drawn in the next step. At the crossing of ff devices, 1.62 V, 85 C and high R
+and C the LNA's S11 (-9.71 dB) and the chain's gain A (23.76 dB) miss their rows; both are
+listed (section 7).

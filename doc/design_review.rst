@@ -370,7 +370,8 @@ otherwise.
        and a second stage, a differential pair with equal 178 ohm loads, drives the
        mixer's pins.
      - lna bench at the five corners: balance within 0.57 dB and 8.0 degrees (rows
-       lna_balance_db and lna_balance_deg).
+       lna_balance_db and lna_balance_deg); ``make crossings``: within 0.80 dB and 8.0
+       degrees at the corners and the eight crossings.
    * - R35
      - At ff_hot and 1.62 V a constant-gm bias runs about 1.44 times its tt current, so
        a resistive common-gate load leaves the common-gate device and a quiet sink no
@@ -381,8 +382,9 @@ otherwise.
        own, a W 32, L 0.5 sink over 210 ohm with its noise in the budget, and a row on the
        common-gate device's Vds - Vdsat.
      - lna bench at the five corners: Vds - Vdsat 0.415 V at worst (ff_hot, row
-       lna_headroom, at least 0.1 V); doc/lna_budget.rst gives the sink's share of the
-       noise factor (0.19).
+       lna_headroom, at least 0.1 V), and 0.40 V at worst over the eight crossings
+       (``make crossings``, ff devices, 1.62 V, 85 C, high R and C); doc/lna_budget.rst
+       gives the sink's share of the noise factor (0.19).
    * - R36
      - The LNA's current lies outside the specification's power row, which describes the
        mixer.

@@ -378,3 +378,33 @@ The last keeps every LNA and chain row: the degeneration linearises the pair and
 its gm's rise at ff_cold to 29%. Its margins are thin (section 11 of the datasheet), and
 the cause, gm/Id rising at the cold corners at a current that the constant-gm reference
 does not lower, stays with the LNA's reference.
+
+36. The LNA's match and the chain's gain A miss at one crossing
+---------------------------------------------------------------
+
+``make crossings`` on the first receive top read an S11 of -9.71 dB (row lna_s11, at most
+-10 dB) and a chain conversion gain A of 23.76 dB (row chain_cg_a, at least 24 dB) at the
+crossing of ff devices, 1.62 V, 85 C and high R and C (lna and chain_conv benches, LNA
+schematic, extracted macro). The input impedance there was 56.5 - j36.0 ohm at 2.2 GHz
+against 51.6 - j27.0 ohm at tt (an .ac probe of the lna bench's deck, run outside CI): the
+input node's conductance fell to 12.6 mS from 15.1 mS, with about 0.57 pF beside it at
+both points. The constant-gm reference lowers the common-gate device's gm as its
+res_high_po rises, which holds the stage's gain but not its input conductance; at this
+crossing the common-gate device ran 1.15 mA with a gm of 11.8 mS against 1.29 mA and 13.9
+mS at tt. The chain's gain misses because the mixer's own conversion gain A is at its
+lowest there (6.11 dB, conv bench) while the LNA gives 17.45 dB. Three changes were run at
+tt and at the crossing (lna bench decks with the LNA edited, outside CI). Two raised the
+common-gate current, each with the common-gate replica narrowed to match: the sink's gate
+replica widened to W 2.4 with a 175 ohm sink degeneration (S11 -9.86 dB at the crossing,
+1.1% more LNA current at tt), and the replica narrowed to W 1.67 over a 4.1 kohm resistor
+(10% more common-gate current, S11 -9.92 dB at the crossing, and the LNA's noise figure at
+tt 3.82 dB against 3.78 dB, about 0.04 dB more on the chain's noise estimate by its
+formula, over the 11 dB row that C holds by 0.01 dB). Neither reached -10 dB: the sink
+sits in triode (Vds 0.24 V against a Vdsat of 0.33 V at tt) and takes little more current
+for a higher gate. The third widened the common-gate device to W 80 at the same current,
+its gm 13.4 mS at the crossing: S11 read -9.93 dB there, while the LNA's gain rose 0.69 dB
+at the crossing and 0.36 dB at ff_cold (22.94 dB), where the chain's compression point
+stands 0.46 dB above its -28 dBm row. It was not taken: it leaves S11 short and would
+spend most of that compression margin. Both cases stay listed in signoff/pending with
+their figures; the input node's capacitance and the sink's headroom are the levers for
+the drawn LNA.

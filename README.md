@@ -118,7 +118,7 @@ keeps 0.81 of its resistance with the quad balanced (at least 0.8), the code pin
 within 4 mV of the supply during the ramp (at most 50 mV), and the IF buffer keeps a gain
 of 0.84 to 0.87 into 1 pF and a -3 dB frequency of 2.14 GHz or more (ifbuf bench, at
 least 0.75 and 2 GHz). `make crossings` (doc/crossings.rst, extracted macro) runs the ac,
-conv, p1db, gm, tank, cbank, startup, power, ifbuf and model benches at eight more
+conv, p1db, gm, tank, cbank, startup, power, ifbuf, model, lna and chain_conv benches at eight more
 crossings of the specification's ranges. There the conversion bandwidth stays within
 39.1 MHz to 53.1 MHz (A and B) and 40.9 MHz to 57.6 MHz (C), the conversion gain at or
 above 6.11 dB (A), 1.79 dB (B) and 6.27 dB (C), the -14 dBm tank peak at or under 0.342 V,
@@ -127,8 +127,15 @@ the gain step between 2.44 dB and 2.90 dB, the held gains at or above 12.4 dB, 7
 row misses at the four crossings of ss devices with low R and C (0.728 to 0.740 against
 0.8), and the three-setting bandwidth match misses 10% at ss_hot (14.1%) and at two hot
 crossings of ff devices with high R and C (13.2% and 11.2%); both are listed in
-signoff/pending. Per-corner figures are in the datasheet (doc/datasheet.rst). Rows not met
-and parts not built are listed in signoff/pending, which CI prints.
+signoff/pending. On the same crossings the lna, chain_conv and startup benches run the
+receive top (LNA schematic, extracted macro): the LNA keeps its gain at or above 17.27 dB,
+its noise figure at or under 4.78 dB, its balance within 0.80 dB and 7.97 degrees and its
+common-gate Vds - Vdsat at or above 0.40 V, and its start-up ratio is 1.000 everywhere,
+but at ff devices, 1.62 V, 85 C and high R and C its S11 reads -9.71 dB (row at most
+-10 dB) and the chain's gain A 23.76 dB (row at least 24 dB), both listed in
+signoff/pending after three recorded attempts (doc/failures.rst, failure 36). Per-corner
+figures are in the datasheet (doc/datasheet.rst). Rows not met and parts not built are
+listed in signoff/pending, which CI prints.
 
 The three settings and their codes, found by the code search at tt on the extracted macro
 (26 AC runs with the quad held switched) and held for every corner:
@@ -188,16 +195,23 @@ and signoff/elkhorn.toml, the three at once) are run by:
 
     make check
 
-`.ci/run` installs what it needs, builds from source and calls `make check`. On a clean
-clone with an empty HOME and 8 cores, the whole run took 1,082 s of wall time on commit
-9ea8a57 and 1,166 s on commit 1bb7c04, of which the spec rows of signoff/elkhorn.toml took
-514 s and 558 s and its six planted faults 527 s and 566 s, while
-signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml ran beside it. All three end in
-SIGNOFF PASS in both runs. An earlier run on commit 82258cd failed after about 20 minutes
-(doc/failures.rst, failure 31). signoff/pending holds the project's listed crossing miss,
-the stretch three-setting bandwidth match, the model's P1dB for setting C at ff_hot, the
-receive front end (LNA) that is not built yet, and three PDK findings, which signoff does
-not judge.
+`.ci/run` installs what it needs, builds from source and calls `make check`. Each clean
+clone's run with an empty HOME on 8 cores, with its commit and wall time:
+
+| Commit | Wall time | What it held |
+|--------|-----------|--------------|
+| 82258cd | failed after about 20 minutes | doc/failures.rst, failure 31 |
+| 9ea8a57 | 1,082 s | spec rows of signoff/elkhorn.toml 514 s, six planted faults 527 s |
+| 1bb7c04 | 1,166 s | spec rows 558 s, six planted faults 566 s |
+| fc12c2a | 1,321 s | the drawn macro with setting C, seven planted faults |
+| CI_COMMIT | CI_TIME | the receive top: LNA and chain rows, eight planted faults |
+
+signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml run beside signoff/elkhorn.toml,
+and all three ended in SIGNOFF PASS in each run that passed. signoff/pending holds the
+project's listed crossing misses (tank_balanced_a at ss devices with low R and C, and the
+LNA's S11 and the chain's gain A at ff devices, 1.62 V, 85 C and high R and C), the
+stretch three-setting bandwidth match and three PDK findings, which signoff does not
+judge.
 
 Other targets, outside CI: `make crossings` runs the benches (the LNA's lna, chain_conv and startup among them) at the
 corners and the eight crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
