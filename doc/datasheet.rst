@@ -218,9 +218,9 @@ deck the model's C P1dB at ff_hot read -5.02 dBm against the p1db bench's -9.19 
 because C's tank there swings about 0.44 V over the supply at the bench's point. With
 the pfets' current in the model it reads -9.64 dBm there, and -8.82 dBm at tt against
 the bench's -8.89 dBm (model and p1db benches at tt and ff_hot, extracted macro); A at
-ff_hot reads -9.46 dBm against -8.71 dBm. No row gates the model's P1dB. doc/results.rst
-and doc/model_curves.rst still hold the model's P1dB from before the tank_lift deck,
-because ``make results`` and ``make curves`` were not run again. IIP3 on the model is -3.5 dBm at
+ff_hot reads -9.46 dBm against -8.71 dBm. Over the five corners the model's C P1dB lies
+within 0.45 dB of the bench's and its P1dB over the settings 0.07 dB to 0.51 dB below the
+bench's (``make results``, doc/results.rst). No row gates the model's P1dB. IIP3 on the model is -3.5 dBm at
 ss_cold and 0.4 dBm at ff_hot in A, and -1.0 dBm to 2.2 dBm in C (stretch row iip3, at
 least -5 dBm). With every degeneration leg at 1.04 kohm instead of 104 ohm (fault
 degeneration_legs), the transistors' gain A at tt fell from 10.58 dB to -10.41 dB (conv,

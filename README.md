@@ -80,7 +80,7 @@ figure.
 | IF bandwidth B, conversion | 37.5 to 62.5 MHz | 41.3 to 51.4 MHz | 41.6 to 53.5 MHz | 42.0 to 50.0 MHz | conv, model |
 | IF bandwidth C, conversion, project row | 37.5 to 62.5 MHz | 46.4 to 54.7 MHz | 48.9 to 58.8 MHz | 47.3 to 54.8 MHz | conv, model |
 | Input 1-dB compression, all settings | at least -14 dBm | -12.41 dBm (ss_cold) | -12.99 dBm (ss_cold) | -12.87 dBm (ss_cold) | p1db, model |
-| Input 1-dB compression C | at least -14 dBm | -9.97 dBm (ss_cold) | -10.68 dBm (ss_cold) | -10.27 dBm (ss_cold) | p1db, model |
+| Input 1-dB compression C | at least -14 dBm | -9.97 dBm (ss_cold) | -10.68 dBm (ss_cold) | -10.28 dBm (ss_cold) | p1db, model |
 | Tank peak over VDD at -14 dBm, project row | at most 0.45 V | 0.342 V (ff_cold) | 0.311 V (tt) | | p1db |
 | Gain step, project row | 2 to 3.5 dB | 2.44 to 2.88 dB | 2.45 to 2.88 dB | | gm |
 | Held gain A, B, C, project rows | at least 10, 5, 10 dB | 13.1, 8.51, 13.6 dB (ss_hot) | 14.0, 9.31, 14.4 dB (ss_hot) | | ac |
@@ -92,6 +92,18 @@ figure.
 | Whole circuit with its logic, margin | at least 0 dB | 1.62 dB (ss_hot) | 3.26 dB (ff_hot) | | main |
 | Start-up after a 20 us ramp | 0.95 to 1.05 | 1.000 (every corner) | 1.000 (every corner) | | startup |
 | Model against transistors, conversion gain, all settings | within 1 dB | 0.038 dB (tt) | 0.035 dB (ss_cold) | | model |
+| LNA S11 over 2.15 to 2.25 GHz, project row | at most -10 dB | -11.18 dB (ss_hot) | -11.20 dB (ss_hot) | | lna |
+| LNA gain, RFIN pin to the mixer's pins, project row | at least 17 dB | 17.29 dB (ss_hot) | 18.78 dB (ff_hot) | | lna |
+| LNA noise figure, project row | at most 5 dB | 4.56 dB (ss_hot) | 4.55 dB (ss_hot) | | lna |
+| LNA balance from opposition, project rows | within 1.5 dB and 15 degrees | 0.57 dB (tt), 7.97 degrees (ss_hot) | 0.69 dB (tt), 7.27 degrees (ss_hot) | | lna |
+| Common-gate Vds - Vdsat, project row | at least 0.1 V | 0.415 V (ff_hot) | 0.415 V (ff_hot) | | lna |
+| LNA current at 1.8 V, project row | at most 12 mA at tt | 11.46 mA (tt) | 11.46 mA (tt) | | lna, power |
+| Receive-top power at 1.8 V, project row | at most 55 mW at tt | 52.85 mW (tt) | | | power |
+| LNA start-up after a 20 us ramp, project row | 0.95 to 1.05 | 1.000 (every corner) | | | startup |
+| Chain conversion gain A, B, C, project rows | at least 24, 19, 24 dB | 24.16, 20.23, 24.34 dB (ss_hot) | 27.20 (ff_hot), 23.38 (ss_hot), 27.16 dB (ff_hot) | 24.20, 20.26, 23.94 dB (ss_hot) | chain_conv, model |
+| Chain input P1dB, available from 50 ohm, project row | at least -28 dBm | -27.53 dBm (ff_cold) | -28.62 dBm (ff_cold), below the row | | chain_p1db |
+| Chain NF estimate A, B, C, project rows | at most 11 dB at tt | 10.94, 10.98, 10.99 dB (tt) | 10.86, 10.88, 10.90 dB (tt) | 10.94, 10.98, 11.02 dB (tt) | chain_noise, model |
+| Model against chain_conv, chain gain, project row | within 1 dB | 0.407 dB (ss_hot) | 0.404 dB (ss_hot) | | model |
 | IIP3 on the model (stretch) | at least -5 dBm | | | -3.51 dBm (ss_cold) | model |
 | Bandwidth match, A and B (stretch) | at most 10% | 5.1% (ss_hot) | 6.6% (ss_hot) | | ac |
 | Bandwidth match, three settings (project stretch row) | at most 10% | 14.1% (ss_hot), missed | 18.9% (ss_hot), missed | | ac |
@@ -100,15 +112,20 @@ The model row compares the model on each view's block decks with that view's tra
 conversion at the same corner. The noise figure is an estimate from .noise with the quad
 held switched, raised by 3.92 dB for switching and 3.01 dB for the image, and the model
 takes the same estimate. The model's compression comes from a two-tone staircase of the
-conversion with the tank nodes held, so its tank is linear. Over the settings it lies
-within 0.51 dB of the p1db bench's figure at four corners (below it) and 1.39 dB above it
-at ff_hot, where setting C sets the bench's figure. For C alone it lies within 0.92 dB at
-four corners and 4.17 dB above the bench at ff_hot (-5.02 dBm against -9.19 dBm): there
-C's tank, at the bench's compression point, swings about 0.44 V over the supply (its
--14 dBm peak of 0.287 V raised by 4.76 dB of input less the 1 dB of compression), where an
-off R-bank pfet begins to conduct, and the model leaves that out. It is listed in
-signoff/pending as model_p1db_c. A schematic P1dB of -8.00 dBm in C at ff_hot is a bound,
-the top of the bench's staircase: the gain had not fallen 1 dB there.
+conversion with the tank nodes held, with the current that the off R-bank pfets draw once
+the tank swings over the supply (tank_lift deck) and the quad's headroom below it. Over
+the settings it lies 0.07 dB to 0.51 dB below the p1db bench's figure at the five corners,
+and for C alone within 0.45 dB of it (ff_hot, -9.64 dBm against -9.19 dBm). A schematic
+P1dB of -8 dBm in C at ff_hot is a bound, the top of the bench's staircase, where the gain
+had not fallen 1 dB: the tables mark it "above -8".
+
+The LNA is a schematic in both columns of its rows; the schematic column puts it ahead of
+the mixer's schematic, whose codes come from the extracted macro. There the LNA gains 1.2
+dB to 1.7 dB more into the schematic mixer's pins, and the chain's input P1dB at ff_cold
+reads -28.62 dBm, below the -28 dBm row, which is judged on the extracted macro (-27.53
+dBm). The chain's noise estimate is the Friis sum of the LNA's .noise against 50 ohm and
+the mixer's held .noise, raised by the same 3.92 dB and 3.01 dB (the datasheet's section
+11).
 
 The project's own rows hold as well on the extracted macro: the capacitor path's strap
 resistance is 0.188 ohm a side (at most 0.2), the run from each tank node up to its pin
@@ -159,7 +176,7 @@ block decks):
 | Centre C, held (MHz) | 212.5 to 287.5 | 264.3 / 248.1 / 248.0 | 249.1 / 235.7 / 235.8 | 249.6 / 236.0 / 236.1 | 281.5 / 261.8 / 261.6 | 280.4 / 261.1 / 260.9 |
 | Bandwidth C, held (MHz) | 37.5 to 62.5 | 49.3 / 46.7 / - | 51.2 / 48.8 / - | 46.6 / 44.6 / - | 48.2 / 45.3 / - | 56.3 / 52.2 / - |
 | Bandwidth C, conversion (MHz) | 37.5 to 62.5 | 52.0 / 49.2 / 49.6 | 53.8 / 51.0 / 52.1 | 48.9 / 46.4 / 47.7 | 50.1 / 47.4 / 47.3 | 58.8 / 54.7 / 54.8 |
-| Input P1dB C (dBm) | at least -14 | -9.16 / -8.89 / -7.97 | -9.23 / -8.11 / -7.65 | -10.68 / -9.97 / -10.27 | -9.41 / -8.91 / -8.85 | -8.00 (bound) / -9.19 / -5.02 |
+| Input P1dB C (dBm) | at least -14 | -9.16 / -8.89 / -8.82 | -9.23 / -8.11 / -7.89 | -10.68 / -9.97 / -10.28 | -9.41 / -8.91 / -9.25 | above -8 / -9.19 / -9.64 |
 | Tank peak C at -14 dBm (V) | at most 0.45 | 0.311 / 0.299 / - | 0.264 / 0.198 / - | 0.282 / 0.211 / - | 0.278 / 0.342 / - | 0.256 / 0.287 / - |
 | Gain step (dB) | 2 to 3.5 | 2.70 / 2.68 / - | 2.58 / 2.57 / - | 2.65 / 2.64 / - | 2.88 / 2.88 / - | 2.45 / 2.44 / - |
 
@@ -213,16 +230,17 @@ LNA's S11 and the chain's gain A at ff devices, 1.62 V, 85 C and high R and C), 
 stretch three-setting bandwidth match and three PDK findings, which signoff does not
 judge.
 
-Other targets, outside CI: `make crossings` runs the benches (the LNA's lna, chain_conv and startup among them) at the
-corners and the eight crossings and writes doc/crossings.rst, `make results` writes the schematic, extracted and
-model figures at the five corners to doc/results.rst (the two took 27 and 47 minutes when
-started together on 8 cores), `make curves`
-runs the model at the five corners and writes its compression and gain curves
-(doc/model_curves.rst and two plots), `make budget` writes the error budget
-(doc/error_budget.rst) and the LNA's hand budget (doc/lna_budget.rst), `make codes` repeats the code search on the extracted macro and
-writes ip/codes.spice and rtl/elkhorn_codes.svh, `make layout-plot` and `make ac-plot` draw
-the datasheet's pictures, and `make logic` and `make flow` run the control logic's bench and
-its stock OpenROAD flow.
+Other targets, outside CI: `make crossings` runs the benches (the LNA's lna, chain_conv
+and startup among them) at the corners and the eight crossings and writes
+doc/crossings.rst, `make results` writes the schematic, extracted and model figures at the
+five corners to doc/results.rst (with the receive top's benches the two took 37 and 66
+minutes, started eight minutes apart on 8 cores), `make curves` runs the model at the five
+corners and writes its compression and gain curves (doc/model_curves.rst and two plots),
+`make budget` writes the error budget (doc/error_budget.rst) and the LNA's hand budget
+(doc/lna_budget.rst), `make codes` repeats the code search on the extracted macro and
+writes ip/codes.spice and rtl/elkhorn_codes.svh, `make layout-plot` and `make ac-plot`
+draw the datasheet's pictures, and `make logic` and `make flow` run the control logic's
+bench and its stock OpenROAD flow.
 
 ## 3. Layout of the repository
 
