@@ -17,6 +17,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -334,6 +335,11 @@ class Corner:
 # block decks
 # ----------------------------------------------------------------------------
 DECKS = ("gm", "switching", "tank_lo", "tank_lift", "ifbuf", "noise", "lna", "conv", "chain_conv")
+# The decks are independent of each other, so they run four at a time, each
+# ngspice on one thread, the longest transients first (switching about 70 s,
+# chain_conv, conv and tank_lo about 50 s each at tt).
+WORKERS = 4
+LONGEST_FIRST = ("switching", "chain_conv", "conv", "tank_lo", "gm", "tank_lift", "ifbuf", "noise", "lna")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -427,10 +433,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     (folder / ".spiceinit").write_text(SPICEINIT)
     try:
-        blocks = {}
-        for name in DECKS:
-            printed = run_deck(name, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-            blocks[name] = BLOCKS[name](folder) if name in BLOCKS else printed
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = {name: pool.submit(run_deck, name, folder, os.environ["SIGNOFF_HEADER"],
+                                      os.environ["SIGNOFF_NETLIST"]) for name in LONGEST_FIRST}
+            printed = {name: run.result() for name, run in runs.items()}
+        blocks = {name: BLOCKS[name](folder) if name in BLOCKS else printed[name] for name in DECKS}
         corner = Corner(blocks)
         figures = corner.figures()
         chain = corner.chain_figures()

@@ -442,3 +442,8 @@ def test_ifbuf_gain_and_bandwidth(tmp_path):
     assert figures["gain_a"] == pytest.approx(0.8)
     assert figures["gain_c"] == pytest.approx(0.8)
     assert figures["bw_ghz"] == pytest.approx(2.5, rel=2e-2)
+
+
+def test_every_block_deck_is_run_once():
+    # the model runs its decks in a pool, longest first; each deck once
+    assert sorted(model.LONGEST_FIRST) == sorted(model.DECKS)
