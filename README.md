@@ -220,9 +220,9 @@ clone's run with an empty HOME on 8 cores, with its commit and wall time:
 | 82258cd | failed after about 20 minutes | doc/failures.rst, failure 31 |
 | 9ea8a57 | 1,082 s | spec rows of signoff/elkhorn.toml 514 s, six planted faults 527 s |
 | 1bb7c04 | 1,166 s | spec rows 558 s, six planted faults 566 s |
-| fc12c2a | 1,321 s | the drawn macro with setting C, seven planted faults |
+| fc12c2a | 1,321 s | the drawn macro with setting C |
 | 78c0e51 | 2,391 s, over 30 minutes | the receive top: spec rows 1,129 s, seven planted faults 1,197 s, of which the model bench's fault ran its nine decks one after another at each corner |
-| CI_COMMIT | CI_TIME | the model bench's decks four at a time |
+| a52d193 | 1,714 s | the receive top, the model bench's decks four at a time: spec rows 1,204 s, seven planted faults 441 s |
 
 signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml run beside signoff/elkhorn.toml,
 and all three ended in SIGNOFF PASS in each run that passed. signoff/pending holds the
