@@ -408,3 +408,15 @@ stands 0.46 dB above its -28 dBm row. It was not taken: it leaves S11 short and 
 spend most of that compression margin. Both cases stay listed in signoff/pending with
 their figures; the input node's capacitance and the sink's headroom are the levers for
 the drawn LNA.
+
+37. CI ran over 30 minutes with the receive top
+-----------------------------------------------
+
+The first clean-clone CI run with the receive top took 2,391 s on commit 78c0e51 (spec
+rows 1,129 s, faults 1,197 s). The other faults were done within two minutes, and the
+model bench's fault (degeneration_legs_model) took the rest: its nine block decks ran one
+after another at each corner, about 3.8 minutes a corner with the tank_lift, lna and
+chain_conv decks added, and signoff ran the fault's corners one or two at a time. The
+decks are independent, so the model now runs them four at a time, longest first (about
+1.7 minutes a corner at tt, the same figures to the last digit printed). The next run took
+1,714 s on commit a52d193, faults 441 s.
