@@ -514,6 +514,7 @@ match, a stretch row that misses 10% at ss_hot (14.1%, extracted macro) and at t
 crossings of ff devices with high R and C (13.2% and 11.2%), and three findings in the
 PDK's files that the project cannot change. Every row of the LNA and the receive chain is
 met at the five corners with the LNA as a schematic, some with thin margins (section 11);
-the LNA is drawn in the next step. At the crossing of ff devices, 1.62 V, 85 C and high R
-and C the LNA's S11 (-9.71 dB) and the chain's gain A (23.76 dB) miss their rows; both are
-listed (section 7).
+the LNA is drawn in the next step, and signoff/pending lists its layout and the LO at the
+RFIN pin over mismatch samples as not built. At the crossing of ff devices, 1.62 V, 85 C
+and high R and C the LNA's S11 (-9.71 dB) and the chain's gain A (23.76 dB) miss their
+rows; both are listed (section 7).

@@ -228,8 +228,9 @@ signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml run beside signoff/elkh
 and all three ended in SIGNOFF PASS in each run that passed. signoff/pending holds the
 project's listed crossing misses (tank_balanced_a at ss devices with low R and C, and the
 LNA's S11 and the chain's gain A at ff devices, 1.62 V, 85 C and high R and C), the
-stretch three-setting bandwidth match and three PDK findings, which signoff does not
-judge.
+stretch three-setting bandwidth match, the LNA's layout and the LO-at-RFIN run over
+mismatch samples that come with it (not built), and three PDK findings, which signoff
+does not judge.
 
 Other targets, outside CI: `make crossings` runs the benches (the LNA's lna, chain_conv
 and startup among them) at the corners and the eight crossings and writes
