@@ -223,6 +223,7 @@ clone's run with an empty HOME on 8 cores, with its commit and wall time:
 | fc12c2a | 1,321 s | the drawn macro with setting C |
 | 78c0e51 | 2,391 s, over 30 minutes | the receive top: spec rows 1,129 s, seven planted faults 1,197 s, of which the model bench's fault ran its nine decks one after another at each corner |
 | a52d193 | 1,714 s | the receive top, the model bench's decks four at a time: spec rows 1,204 s, seven planted faults 441 s |
+| 1b6e327 | 1,674 s | the same circuit, pending rows for the LNA's layout: spec rows 1,127 s, seven planted faults 477 s |
 
 signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml run beside signoff/elkhorn.toml,
 and all three ended in SIGNOFF PASS in each run that passed. signoff/pending holds the
