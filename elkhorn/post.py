@@ -124,6 +124,30 @@ def chain_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# lo_rfin
+# ----------------------------------------------------------------------------
+# The leak settles with a time constant of about 48 ns after the LO starts, so
+# the window holds the last 20 LO periods of the 200 ns run.
+LO_RFIN_WINDOW = (190e-9, 200e-9)
+
+
+def lo_rfin_figures(folder):
+    """The LO tone's power at the RFIN pin delivered to the antenna's 50 ohm,
+    with the LO alone in setting A."""
+    plot = raw.read_one(folder / "lo_rfin.raw")
+    time = np.real(plot["time"])
+
+    # A dead LO would read as a deep pass, so the drive is checked first.
+    drive, _ = tone(time, np.real(_differential(plot, "lop", "lon")), LO_HZ, *LO_RFIN_WINDOW)
+    if drive < 0.1:
+        raise MeasureError(f"the LO pins carry {drive:g} V of LO, so the LO is not running")
+    leak, _ = tone(time, np.real(plot["v(rfin)"]), LO_HZ, *LO_RFIN_WINDOW)
+    if leak <= 0:
+        raise MeasureError("the RFIN pin carries no LO tone at all")
+    return {"lo_at_rfin_dbm": 10 * math.log10(leak ** 2 / (2 * ANTENNA_OHMS) / 1e-3)}
+
+
+# ----------------------------------------------------------------------------
 # p1db
 # ----------------------------------------------------------------------------
 def p1db(folder):
@@ -463,6 +487,7 @@ BLOCKS = {"gm": gm_figures, "switching": switching_figures, "tank_lo": tank_lo_f
 BENCHES = {"main": main_bench, "ac": ac, "conv": conv, "p1db": p1db, "iso": iso,
            "chain_conv": _printing(chain_figures),
            "chain_p1db": chain_p1db,
+           "lo_rfin": _printing(lo_rfin_figures),
            **{name: _printing(figures) for name, figures in BLOCKS.items()}}
 
 

@@ -345,3 +345,35 @@ def test_post_chain_p1db_figures(tmp_path, capsys):
     assert float(printed["mixer_swing_a_v"]) == pytest.approx(12.59 * open_volts(point, 50) / 2, rel=2e-3)
     assert float(printed["lna_drop_a_db"]) == pytest.approx(0, abs=0.01)
     assert float(printed["lna_drop_b_db"]) == pytest.approx(1, abs=0.1)
+
+
+def lo_rfin_raw(path, leak_volts, lo_volts=0.85):
+    time = np.arange(0, 200e-9 + 1e-15, 5e-12)
+    phase = 2 * math.pi * post.LO_HZ * time
+    # the LO's second harmonic and a small offset beside the leak
+    pin = leak_volts * np.sin(phase + 0.3) + 1e-4 * np.sin(2 * phase) + 2e-6
+    return write_raw(path, "Transient Analysis", ["time", "v(rfin)", "v(lop)", "v(lon)"],
+                     [time, pin, lo_volts / 2 * np.sin(phase), -lo_volts / 2 * np.sin(phase)])
+
+
+def test_post_lo_rfin_power(tmp_path, capsys):
+    # 1 mV peak into 50 ohm is 10 nW, -50 dBm
+    lo_rfin_raw(tmp_path / "lo_rfin.raw", 1e-3)
+    assert post.main(["post", "lo_rfin", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["lo_at_rfin_dbm"]) == pytest.approx(-50, abs=0.05)
+
+
+def test_post_lo_rfin_fails_on_missing_raw(tmp_path):
+    assert post.main(["post", "lo_rfin", str(tmp_path)]) == 1
+
+
+def test_post_lo_rfin_fails_on_cut_raw(tmp_path):
+    path = lo_rfin_raw(tmp_path / "lo_rfin.raw", 1e-3)
+    path.write_bytes(path.read_bytes()[:-1000])
+    assert post.main(["post", "lo_rfin", str(tmp_path)]) == 1
+
+
+def test_post_lo_rfin_fails_without_lo(tmp_path):
+    lo_rfin_raw(tmp_path / "lo_rfin.raw", 1e-3, lo_volts=0)
+    assert post.main(["post", "lo_rfin", str(tmp_path)]) == 1
