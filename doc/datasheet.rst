@@ -484,6 +484,44 @@ in A. The LNA draws 7.9 mA at ss_cold and 14.8 mA at ff_hot (lna bench). The sta
 bench ramps the supply in 20 us and reads the LNA's current over its operating-point
 value: 1.000 at tt (row lna_startup, 0.95 to 1.05).
 
+**LO at the antenna port.** The LO leaks back through the mixer's RF pins and the LNA to
+RFIN. A radio's receiver spurious emissions at the antenna connector are limited to
+-47 dBm from 1 GHz to 12.75 GHz (3GPP TS 36.101, "User Equipment (UE) radio transmission
+and reception", section 7.9, spurious emissions), and no filter ahead of the LNA is
+counted on. The project's row lo_at_rfin therefore allows at most -60 dBm at the RFIN pin
+in each of 30 mismatch samples at tt. The lo_rfin bench runs the receive top in setting A
+with the LO alone (2.0 GHz in every setting, 0 dBm available from 100 ohm differential)
+and the antenna's 50 ohm without EMF, and gives the 2 GHz tone at the RFIN pin as power
+delivered to 50 ohm. The figure holds the coupling of the extracted macro and of the LNA's
+schematic only. Substrate coupling is not in it, because neither netlist carries a
+substrate network.
+
+The leak settles with a time constant of about 48 ns after the LO starts, so the bench
+runs 200 ns at a 10 ps step and reads the last 20 LO periods. At tt a 600 ns run moves
+the nominal figure by 0.71 dB and the worst sample's by 0.06 dB, and a 5 ps step
+moves them by 0.86 dB and 0.08 dB. A 20 ps step reads the nominal figure 5 dB high.
+The table below gives the figure with nominal devices at the five corners and over the
+30 samples at tt.
+
+=================================== ============== ============================
+Run                                 Limit          LO at the RFIN pin (dBm)
+=================================== ============== ============================
+tt, nominal devices                 none           -139.4
+ss_hot, nominal devices             none           -140.5
+ss_cold, nominal devices            none           -139.4
+ff_cold, nominal devices            none           -137.1
+ff_hot, nominal devices             none           -139.0
+tt, 30 mismatch samples, worst      at most -60    -119.9 (sample 7)
+tt, 30 mismatch samples, median     none           -130.2
+tt, 30 mismatch samples, lowest     none           -155.4
+=================================== ============== ============================
+
+The LO reaches the LNA's outputs as common mode, and the worst sample's leak stays about
+60 dB under the row. Near -140 dBm the run's length and the step still move the nominal
+figure by up to 0.9 dB, which that margin makes immaterial. The chain_conv bench prints a
+higher nominal figure (-133.2 dBm at tt), because its window starts 40 ns after the LO,
+before the leak has settled.
+
 **Model.** The model computes the chain's gain as the LNA block deck's gain from the pin
 times the mixer model's conversion gain, its noise by the formula above, and its
 compression from the mixer model with the LNA held linear (so the model's chain P1dB,
@@ -513,8 +551,8 @@ C, where the conversion bandwidth stays within its limits), the three-setting ba
 match, a stretch row that misses 10% at ss_hot (14.1%, extracted macro) and at two hot
 crossings of ff devices with high R and C (13.2% and 11.2%), and three findings in the
 PDK's files that the project cannot change. Every row of the LNA and the receive chain is
-met at the five corners with the LNA as a schematic, some with thin margins (section 11);
-the LNA is drawn in the next step, and signoff/pending lists its layout and the LO at the
-RFIN pin over mismatch samples as not built. At the crossing of ff devices, 1.62 V, 85 C
-and high R and C the LNA's S11 (-9.71 dB) and the chain's gain A (23.76 dB) miss their
-rows; both are listed (section 7).
+met at the five corners with the LNA as a schematic, some with thin margins (section 11),
+and the LO at the RFIN pin is met over 30 mismatch samples at tt. The LNA is drawn in the
+next step, and signoff/pending lists its layout as not built. At the crossing of ff
+devices, 1.62 V, 85 C and high R and C the LNA's S11 (-9.71 dB) and the chain's gain A
+(23.76 dB) miss their rows. Both are listed (section 7).

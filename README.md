@@ -104,6 +104,7 @@ figure.
 | Chain input P1dB, available from 50 ohm, project row | at least -28 dBm | -27.53 dBm (ff_cold) | -28.62 dBm (ff_cold), below the row | | chain_p1db |
 | Chain NF estimate A, B, C, project rows | at most 11 dB at tt | 10.94, 10.98, 10.99 dB (tt) | 10.86, 10.88, 10.90 dB (tt) | 10.94, 10.98, 11.02 dB (tt) | chain_noise, model |
 | Model against chain_conv, chain gain, project row | within 1 dB | 0.407 dB (ss_hot) | 0.404 dB (ss_hot) | | model |
+| LO at the RFIN pin, 30 samples, project row | at most -60 dBm at tt | -119.9 dBm (tt) | | | lo_rfin |
 | IIP3 on the model (stretch) | at least -5 dBm | | | -3.51 dBm (ss_cold) | model |
 | Bandwidth match, A and B (stretch) | at most 10% | 5.1% (ss_hot) | 6.6% (ss_hot) | | ac |
 | Bandwidth match, three settings (project stretch row) | at most 10% | 14.1% (ss_hot), missed | 18.9% (ss_hot), missed | | ac |
@@ -229,9 +230,8 @@ signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml run beside signoff/elkh
 and all three ended in SIGNOFF PASS in each run that passed. signoff/pending holds the
 project's listed crossing misses (tank_balanced_a at ss devices with low R and C, and the
 LNA's S11 and the chain's gain A at ff devices, 1.62 V, 85 C and high R and C), the
-stretch three-setting bandwidth match, the LNA's layout and the LO-at-RFIN run over
-mismatch samples that come with it (not built), and three PDK findings, which signoff
-does not judge.
+stretch three-setting bandwidth match, the LNA's layout (not built), and three PDK
+findings, which signoff does not judge.
 
 Other targets, outside CI: `make crossings` runs the benches (the LNA's lna, chain_conv
 and startup among them) at the corners and the eight crossings and writes
