@@ -16,13 +16,12 @@ Rlop   loa  lop  50
 Rlon   lob  lon  50
 
 * Staircase in dBm available from 50 ohm: -60 dBm for the small-signal gain
-* until 110 ns, then nine 70 ns steps from -34 to -18 dBm, 2 dB apart. Each
+* until 110 ns, then eight 70 ns steps from -32 to -18 dBm, 2 dB apart. Each
 * level changes over 1 ns; amp is the peak open-circuit voltage.
 Vamp   amp  0  pwl(
-+ 0n 0.6325m 109n 0.6325m 110n 12.6191m 179n 12.6191m 180n 15.8866m 249n 15.8866m
-+ 250n 20.0000m 319n 20.0000m 320n 25.1785m 389n 25.1785m 390n 31.6979m 459n 31.6979m
-+ 460n 39.9052m 529n 39.9052m 530n 50.2377m 599n 50.2377m 600n 63.2456m 669n 63.2456m
-+ 670n 79.6214m 739n 79.6214m)
++ 0n 0.6325m 109n 0.6325m 110n 15.8866m 179n 15.8866m 180n 20.0000m 249n 20.0000m
++ 250n 25.1785m 319n 25.1785m 320n 31.6979m 389n 31.6979m 390n 39.9052m 459n 39.9052m
++ 460n 50.2377m 529n 50.2377m 530n 63.2456m 599n 63.2456m 600n 79.6214m 669n 79.6214m)
 
 * antenna: 2.2 GHz in A, 2.15 GHz in B, 2.25 GHz in C, set in GHz by v(rf_ghz)
 Vrfghz rf_ghz 0  2.2
@@ -33,14 +32,14 @@ Rsrc   rfs  rfin  50
 * plate takes microseconds to return to mid-rail after a code change.
 .control
 save v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
-tran 10p 740n 0 10p
+tran 10p 670n 0 10p
 write chain_p1db_a.raw v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
 alter vsel dc = 1
 alter vrfghz dc = 2.15
-tran 10p 740n 0 10p
+tran 10p 670n 0 10p
 write chain_p1db_b.raw v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
 alter vsel dc = 2
 alter vrfghz dc = 2.25
-tran 10p 740n 0 10p
+tran 10p 670n 0 10p
 write chain_p1db_c.raw v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
 .endc

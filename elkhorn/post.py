@@ -31,8 +31,11 @@ CONV_TONES_C_HZ = tuple(hz + 75e6 for hz in CONV_TONES_HZ)
 SETTING_TONES_HZ = {"a": CONV_TONES_HZ, "b": CONV_TONES_HZ, "c": CONV_TONES_C_HZ}
 FITTED_HZ = {"a": CONV_TONES_HZ[2:], "b": CONV_TONES_HZ[:3], "c": CONV_TONES_C_HZ[1:4]}
 CONV_WINDOW = (40e-9, 120e-9)
-P1DB_LEVELS_DBM = (-40,) + tuple(range(-17, -7))
-P1DB_WINDOWS = ((60e-9, 100e-9),) + tuple((139e-9 + 70e-9 * step, 179e-9 + 70e-9 * step) for step in range(10))
+# The lowest 1 dB point seen is -13.0 dBm (schematic, ss_cold), so the
+# staircase starts at -15 dBm. Its -14 dBm step gives the tank peak.
+P1DB_LEVELS_DBM = (-40,) + tuple(range(-15, -7))
+P1DB_WINDOWS = ((60e-9, 100e-9),) + tuple((139e-9 + 70e-9 * step, 179e-9 + 70e-9 * step)
+                                       for step in range(len(P1DB_LEVELS_DBM) - 1))
 ISO_WINDOW = (40e-9, 80e-9)
 MAIN_WINDOWS = {"a": (1200e-9, 1280e-9), "b": (1480e-9, 1560e-9), "c": (1780e-9, 1860e-9)}
 CG_LIMITS_DB = {"a": 5.0, "b": 0.0, "c": 5.0}
@@ -158,9 +161,12 @@ def p1db(folder):
 # chain_p1db
 # ----------------------------------------------------------------------------
 # dBm available from 50 ohm at the RFIN pin: the small-signal step, then
-# nine 70 ns steps 2 dB apart, on the p1db bench's timing
-CHAIN_P1DB_LEVELS_DBM = (-60,) + tuple(range(-34, -17, 2))
-CHAIN_P1DB_WINDOWS = ((60e-9, 100e-9),) + tuple((139e-9 + 70e-9 * step, 179e-9 + 70e-9 * step) for step in range(9))
+# eight 70 ns steps 2 dB apart, on the p1db bench's timing. They span the
+# points seen from -28.6 dBm (ff_cold) to -20.2 dBm (ff_hot) with room for
+# the LNA to move.
+CHAIN_P1DB_LEVELS_DBM = (-60,) + tuple(range(-32, -17, 2))
+CHAIN_P1DB_WINDOWS = ((60e-9, 100e-9),) + tuple((139e-9 + 70e-9 * step, 179e-9 + 70e-9 * step)
+                                             for step in range(len(CHAIN_P1DB_LEVELS_DBM) - 1))
 
 
 def chain_p1db(folder):

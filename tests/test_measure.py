@@ -2,6 +2,7 @@
 # test_measure.py    tests of the measurement scripts
 # ----------------------------------------------------------------------------
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -302,10 +303,31 @@ def test_post_main_fails_without_setting_c(tmp_path):
         post.main_bench(tmp_path, codes_file)
 
 
+def deck_staircase(name):
+    """The amp source's PWL points (s, V) and the transients' stop times of a bench deck."""
+    text = (CASES.parent.parent / "benches" / f"{name}.sp").read_text()
+    body = re.search(r"^Vamp\s+amp\s+0\s+pwl\(((?:.|\n)*?)\)", text, re.M)[1].replace("+", " ")
+    values = [float(word[:-1]) * {"n": 1e-9, "m": 1e-3}[word[-1]] for word in body.split()]
+    stops = {float(stop) * 1e-9 for stop in re.findall(r"^tran\s+\S+\s+(\d+)n", text, re.M)}
+    return np.array(values[0::2]), np.array(values[1::2]), stops
+
+
+@pytest.mark.parametrize("name, levels, windows, source_ohms, share", [
+    ("p1db", post.P1DB_LEVELS_DBM, post.P1DB_WINDOWS, 100, 0.5),
+    ("chain_p1db", post.CHAIN_P1DB_LEVELS_DBM, post.CHAIN_P1DB_WINDOWS, 50, 1.0)])
+def test_staircase_deck_matches_windows(name, levels, windows, source_ohms, share):
+    times, amplitudes, stops = deck_staircase(name)
+    assert len(stops) == 1 and max(stop for _, stop in windows) <= stops.pop() + 1e-15
+    for level, (start, stop) in zip(levels, windows):
+        held = np.interp([start, stop], times, amplitudes)
+        assert held == pytest.approx([share * open_volts(level, source_ohms)] * 2, rel=1e-4)
+
+
 def chain_p1db_raw(path, rf_hz, lna_knee_dbm=None, mixer_knee_dbm=None):
     """A staircase at the RFIN pin, the LNA's 22 dB into the mixer's pins and
     30 dB of conversion, either stage compressing as a cubic."""
-    time = np.arange(0, 740e-9 + 1e-15, 5e-12)
+    stop = 110e-9 + 70e-9 * (len(post.CHAIN_P1DB_LEVELS_DBM) - 1)
+    time = np.arange(0, stop + 1e-15, 5e-12)
     step = np.clip(np.floor((time - 110e-9) / 70e-9).astype(int) + 1, 0, len(post.CHAIN_P1DB_LEVELS_DBM) - 1)
     # matched: half the open-circuit voltage reaches the pin
     pin = np.array([open_volts(level, 50) / 2 for level in post.CHAIN_P1DB_LEVELS_DBM])[step]
