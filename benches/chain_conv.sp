@@ -22,7 +22,9 @@ Brf    rfs  0  V=2m*sin(2*pi*1e9*v(rf_ghz)*time)
 Rsrc   rfs  rfin  50
 
 * Each setting starts from its own operating point, because an off C-bank
-* plate takes microseconds to return to mid-rail after a code change.
+* plate takes microseconds to return to mid-rail after a code change. The
+* step stays at 10 ps: the LO at the RFIN pin sits near -133 dBm, below what
+* the solver resolves, and moves by 0.4 dB to 3 dB with any longer step.
 .control
 save v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
 tran 10p 120n 0 10p

@@ -22,13 +22,13 @@ Brfb   rfb  0  V=-{tone_half}*tones()
 * plate takes microseconds to return to mid-rail after a code change.
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write conv_a.raw v(ifp) v(ifn) v(rfp) v(rfn)
 alter vsel dc = 1
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write conv_b.raw v(ifp) v(ifn) v(rfp) v(rfn)
 alter vsel dc = 2
 alter vband dc = 1
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write conv_c.raw v(ifp) v(ifn) v(rfp) v(rfn)
 .endc

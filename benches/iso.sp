@@ -16,12 +16,12 @@ Vrfb   rfb  0  0
 * plate takes microseconds to return to mid-rail after a code change.
 .control
 save v(ifp) v(ifn) v(lop) v(lon)
-tran 10p 80n 0 10p
+tran 20p 80n 0 20p
 write iso_a.raw v(ifp) v(ifn) v(lop) v(lon)
 alter vsel dc = 1
-tran 10p 80n 0 10p
+tran 20p 80n 0 20p
 write iso_b.raw v(ifp) v(ifn) v(lop) v(lon)
 alter vsel dc = 2
-tran 10p 80n 0 10p
+tran 20p 80n 0 20p
 write iso_c.raw v(ifp) v(ifn) v(lop) v(lon)
 .endc

@@ -25,6 +25,6 @@ Brfb   rfb  0  V=-{tone_half}*(sin(2*pi*2.2e9*time)+sin(2*pi*2.15e9*time)+sin(2*
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(r4) v(r3) v(r2) v(r1) v(r0) v(gain_low) v(setting_error)
-tran 10p 1860n 0 10p
+tran 20p 1860n 0 20p
 write main.raw v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(r4) v(r3) v(r2) v(r1) v(r0) v(gain_low) v(setting_error)
 .endc

@@ -22,17 +22,18 @@ Brfa   rfa  0  V=v(amp)*sin(2*pi*1e9*v(rf_ghz)*time)
 Brfb   rfb  0  V=-v(amp)*sin(2*pi*1e9*v(rf_ghz)*time)
 
 * Each setting starts from its own operating point, because an off C-bank
-* plate takes microseconds to return to mid-rail after a code change.
+* plate takes microseconds to return to mid-rail after a code change. The
+* step is held to 15 ps, because the 1 dB point moves 0.08 dB at 20 ps.
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
-tran 10p 670n 0 10p
+tran 15p 670n 0 15p
 write p1db_a.raw v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
 alter vsel dc = 1
 alter vrfghz dc = 2.15
-tran 10p 670n 0 10p
+tran 15p 670n 0 15p
 write p1db_b.raw v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
 alter vsel dc = 2
 alter vrfghz dc = 2.25
-tran 10p 670n 0 10p
+tran 15p 670n 0 15p
 write p1db_c.raw v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.outp) v(xdut.outn)
 .endc

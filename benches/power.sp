@@ -19,7 +19,7 @@ Rsrc   rfin 0  50
 
 .control
 save i(vdd) v(vdd) i(vlna) v(vdd_lna)
-tran 10p 80n 0 10p
+tran 40p 80n 0 40p
 let supply_mw = -i(vdd)*v(vdd)*1000
 let lna_supply_ma = -i(vlna)*1000
 let rx_mw = supply_mw - i(vlna)*v(vdd_lna)*1000
@@ -27,7 +27,7 @@ meas tran power_a_mw avg supply_mw from=40n to=80n
 meas tran lna_a_ma avg lna_supply_ma from=40n to=80n
 meas tran rx_a_mw avg rx_mw from=40n to=80n
 alter vsel dc = 1
-tran 10p 80n 0 10p
+tran 40p 80n 0 40p
 let supply_mw = -i(vdd)*v(vdd)*1000
 let lna_supply_ma = -i(vlna)*1000
 let rx_mw = supply_mw - i(vlna)*v(vdd_lna)*1000
@@ -35,7 +35,7 @@ meas tran power_b_mw avg supply_mw from=40n to=80n
 meas tran lna_b_ma avg lna_supply_ma from=40n to=80n
 meas tran rx_b_mw avg rx_mw from=40n to=80n
 alter vsel dc = 2
-tran 10p 80n 0 10p
+tran 40p 80n 0 40p
 let supply_mw = -i(vdd)*v(vdd)*1000
 let lna_supply_ma = -i(vlna)*1000
 let rx_mw = supply_mw - i(vlna)*v(vdd_lna)*1000

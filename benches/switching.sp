@@ -30,9 +30,11 @@ Vlevel level 0  pwl(0 25.15m 80n 25.15m 80.1n 50.18m 160n 50.18m)
 Brfa   rfa  0  V=(1-v(two))*{tone_half}*five() + v(two)*v(level)*(rf(2.175e9)+rf(2.2e9))
 Brfb   rfb  0  V=-(1-v(two))*{tone_half}*five() - v(two)*v(level)*(rf(2.175e9)+rf(2.2e9))
 
+* The two-tone runs keep a 10 ps step, because their IM3 moves by up to
+* 0.08 dB at 15 ps. The five-tone runs take 20 ps.
 .control
 save vsp#branch vsn#branch v(rfp) v(rfn) v(rfg_p) v(rfg_n)
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write switching.raw vsp#branch vsn#branch v(rfp) v(rfn)
 alter vtwo dc = 1
 tran 10p 160n 0 10p
@@ -40,7 +42,7 @@ write switching_two.raw vsp#branch vsn#branch v(rfg_p) v(rfg_n)
 alter vsel dc = 2
 alter vband dc = 1
 alter vtwo dc = 0
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write switching_c.raw vsp#branch vsn#branch v(rfp) v(rfn)
 alter vtwo dc = 1
 tran 10p 160n 0 10p

@@ -19,13 +19,13 @@ Btest  xdut.outn  xdut.outp  I=20u*(sin(2*pi*125e6*time)+sin(2*pi*150e6*time)+si
 * Each setting starts from its own operating point, as in conv.
 .control
 save v(xdut.outp) v(xdut.outn)
-tran 10p 120n 0 10p
+tran 40p 120n 0 40p
 write tank_lo_a.raw v(xdut.outp) v(xdut.outn)
 alter vsel dc = 1
-tran 10p 120n 0 10p
+tran 40p 120n 0 40p
 write tank_lo_b.raw v(xdut.outp) v(xdut.outn)
 alter vsel dc = 2
-tran 10p 120n 0 10p
+tran 40p 120n 0 40p
 write tank_lo_c.raw v(xdut.outp) v(xdut.outn)
 .endc
 .end
