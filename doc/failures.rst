@@ -420,3 +420,58 @@ chain_conv decks added, and signoff ran the fault's corners one or two at a time
 decks are independent, so the model now runs them four at a time, longest first (about
 1.7 minutes a corner at tt, the same figures to the last digit printed). The next run took
 1,714 s on commit a52d193, faults 441 s.
+
+38. Sign-off benches over the CPU budget
+----------------------------------------
+
+The clean-clone run on 1b6e327 used about 9,200 CPU seconds on 8 cores, and the
+30-sample LO-at-RFIN deck will add about 950, against a budget of 8,000. Most of it went
+to transients at a 10 ps maximum step. Each transient bench was run at tt and ss_cold
+with longer steps and compared with the same deck at 10 ps (``signoff sim``, extracted
+macro). A step was kept where every printed dB figure stayed within 0.05 dB of the 10 ps
+figure and every other figure within 0.5%. The following table gives the steps taken and
+the largest change at either corner.
+
+========================== ====== ================================ ========================
+Bench or deck              Step   Largest dB change                Largest other change
+========================== ====== ================================ ========================
+main                       20 ps  0.036 dB (cg_a_db, ss_cold)      0.3% (pin_over_supply_v)
+conv                       20 ps  0.033 dB (cg_a_db, ss_cold)      0.04% (bw_b_mhz)
+iso, two mismatch samples  20 ps  0.019 dB (lo_if_c_db, ss_cold)
+p1db                       15 ps  0.031 dB (p1db_b_dbm, tt)        0.07% (tank_peak_c_v)
+chain_p1db                 15 ps  0.024 dB (chain_p1db_c_dbm, tt)  0.25% (mixer_swing_c_v)
+power                      40 ps                                   0.004% (power_mw)
+switching, five-tone runs  20 ps  0.033 dB (model, ss_cold)        0.43% (model eta_c)
+tank_lo                    40 ps
+========================== ====== ================================ ========================
+
+The last two rows were judged on the model bench's figures. The gains rise about 0.03 dB
+at 20 ps because the readout interpolates the RF pins linearly between the simulator's
+points, which takes 0.014 dB off a 2.2 GHz tone at 10 ps and 0.055 dB at 20 ps. The 1 dB
+points move more than the gains, because an error in the gain drop moves the
+interpolated point about four times as far: p1db moved 0.075 dB at 20 ps and chain_p1db
+0.057 dB. The two-tone switching runs keep 10 ps, because their IM3 moved 0.08 dB at
+15 ps and 0.16 dB at 20 ps. chain_conv keeps 10 ps, because its LO at the RFIN pin, near
+-133 dBm (about 0.07 uV, under the solver's 1 uV voltage tolerance), moved 0.4 dB at 15 ps
+and 3 dB at 20 ps. The compression staircases now start at -15 dBm (p1db) and -32 dBm
+(chain_p1db) on their old grids and timing, so each transient is 670 ns in place of 810 ns
+and 740 ns. At 10 ps the shorter staircases moved no 1 dB point by more than 0.001 dB
+at tt.
+
+The following table gives each bench's CPU time at tt from ``signoff sim`` (user and
+system, one corner, about 18 s of it the macro's extraction).
+
+=============================== ============ ============
+Bench                           10 ps        New
+=============================== ============ ============
+main                            333 s        203 s
+p1db                            293 s        189 s
+chain_p1db                      304 s        203 s
+conv                            61 s         41 s
+iso, two samples                76 s         47 s
+power                           47 s         27 s
+model                           230 s        168 s
+=============================== ============ ============
+
+Scaled to the five corners, the 30 iso samples and the model bench's fault, the estimate
+is about 2,900 CPU seconds less for a whole run.
