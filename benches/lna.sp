@@ -12,6 +12,11 @@ Bkel   kelvin  0  V=temper+273.15
 Vrf    rfs  0  dc 0 ac 1
 Rsrc   rfs  rfin  50
 
+* A copy of the LNA's input capacitor, on its own, so that its impedance can
+* be taken out of the admittance at RFIN.
+Vcin   cina  0  dc 0 ac 1
+Xcin   cina  0  elkhorn_lnacap
+
 * quad held switched, LO pins terminated
 Rlop   lop  0  50
 Rlon   lon  0  50
@@ -60,12 +65,25 @@ echo "emf_gain_c = $&emf_gain_c"
 echo "balance_db = $&balance_db"
 echo "balance_deg = $&balance_deg"
 
-* noise factor at each setting's RF, the mixer in that setting as the load
-noise v(xdut.rfp,xdut.rfn) vrf lin 1 2.2g 2.2g
+* input node at 2.2 GHz: the admittance at RFIN less the input capacitor's
+* series impedance, so it holds the devices, plates and routes behind the pin
+let input_y = (1 - v(rfin))/(50*v(rfin))
+let node_y = 1/(1/input_y - v(cina)/(-i(vcin)))
+let node_g_ms = 1000*real(node_y[1])
+let node_c_pf = 1e12*imag(node_y[1])/(2*pi*real(frequency[1]))
+echo "node_g_ms = $&node_g_ms"
+echo "node_c_pf = $&node_c_pf"
+
+* noise factor at each setting's RF, the mixer in that setting as the load;
+* the summary point keeps every generator's output noise for the split
+noise v(xdut.rfp,xdut.rfn) vrf lin 1 2.2g 2.2g 1
+write lna_noise_a.raw
 alter vsel dc = 1
-noise v(xdut.rfp,xdut.rfn) vrf lin 1 2.15g 2.15g
+noise v(xdut.rfp,xdut.rfn) vrf lin 1 2.15g 2.15g 1
+write lna_noise_b.raw
 alter vsel dc = 2
-noise v(xdut.rfp,xdut.rfn) vrf lin 1 2.25g 2.25g
+noise v(xdut.rfp,xdut.rfn) vrf lin 1 2.25g 2.25g 1
+write lna_noise_c.raw
 setplot op1
 let f_a = noise1.inoise_spectrum^2/kt4r
 let f_b = noise2.inoise_spectrum^2/kt4r

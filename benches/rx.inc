@@ -9,6 +9,7 @@
 .include $ROOT/ip/elkhorn_mixer.spice
 .include $ROOT/ip/elkhorn_lna.spice
 .include $ROOT/ip/elkhorn_rx.spice
+.include $ROOT/benches/lna_wires.inc
 Xdut   vdd 0 rfin lop lon ifp ifn c5 c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 gain_low vdd_lna elkhorn_rx
 Vlna   vdd_lna  0  {vdd}
 

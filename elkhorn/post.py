@@ -151,6 +151,94 @@ def lo_rfin_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# lna: noise split
+# ----------------------------------------------------------------------------
+# Each generator's output noise power over the antenna source's is its share
+# of the LNA's noise factor. Instances are grouped by their path in the
+# receive top; a generator that no group claims stops the run.
+LNA = "xdut.xlna."
+NOISE_GROUPS = {
+    "cs":      ("xm2",),
+    "cg":      ("xm1", "xr1"),
+    "sink":    ("xrsink",),
+    "pair":    ("xm3p", "xm3n", "xrsp1", "xrsp2", "xrsp3", "xrsn1", "xrsn2", "xrsn3", "xmt", "xr3p", "xr3n"),
+    "cs_load": ("xr2",),
+    "cascode": ("xm2c",),
+    "bias":    ("xbias", "xrbg", "xrb2", "xrb3p", "xrb3n"),
+    "mixer":   (),
+}
+MIXER_PATHS = ("xdut.xmixer.", "rlop", "rlon")
+SOURCE = "rsrc"
+MOSFET_NOISE = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+(\.[a-z0-9]+)?$")
+RESISTOR_NOISE = re.compile(r"^onoise_(r\.(.+?)(?:\.r(?:body|head))?|r[a-z0-9]*)$")
+RESISTOR_PARTS = ("_thermal", "_1overf")
+
+
+def noise_generators(plot):
+    """{instance path: output noise power} of every generator in a .noise
+    summary plot, checked against the plot's total output noise."""
+    powers = {}
+    for name in plot.variables:
+        key = name.lower()
+        if not key.startswith("onoise") or key == "onoise_spectrum":
+            continue
+        mosfet = MOSFET_NOISE.match(key)
+        if mosfet:
+            if mosfet.group(2):
+                continue
+            path = mosfet.group(1)
+        elif key.endswith(RESISTOR_PARTS):
+            continue
+        else:
+            resistor = RESISTOR_NOISE.match(key)
+            if not resistor:
+                raise MeasureError(f"unknown noise generator {name}")
+            path = resistor.group(2) or resistor.group(1)
+        value = float(np.abs(plot[name][0]))
+        powers[path] = powers.get(path, 0.0) + value ** 2
+    total = float(np.abs(plot["onoise_spectrum"][0])) ** 2
+    if not powers or abs(sum(powers.values()) - total) > 1e-3 * total:
+        raise MeasureError("the generators' noise does not add up to the total output noise")
+    return powers
+
+
+def noise_group(path):
+    if path.startswith(LNA):
+        instance = path[len(LNA):].split(".")[0]
+        for group, instances in NOISE_GROUPS.items():
+            if instance in instances:
+                return group
+    elif path == SOURCE:
+        return "source"
+    elif path.startswith(MIXER_PATHS):
+        return "mixer"
+    raise MeasureError(f"noise generator {path} is in no group")
+
+
+def noise_split(plot):
+    """{group: share of the noise factor}, the source's share being 1."""
+    shares = dict.fromkeys(NOISE_GROUPS, 0.0)
+    source = 0.0
+    for path, power in noise_generators(plot).items():
+        group = noise_group(path)
+        if group == "source":
+            source += power
+        else:
+            shares[group] += power
+    if source <= 0:
+        raise MeasureError("no noise from the antenna source")
+    return {group: power / source for group, power in shares.items()}
+
+
+def lna(folder):
+    for setting in SETTINGS:
+        split = noise_split(raw.read_one(folder / f"lna_noise_{setting}.raw"))
+        for group, share in split.items():
+            _print(f"noise_{group}_{setting}", share)
+        _print(f"noise_f_{setting}", 1 + sum(split.values()))
+
+
+# ----------------------------------------------------------------------------
 # p1db
 # ----------------------------------------------------------------------------
 def p1db(folder):
@@ -195,7 +283,7 @@ CHAIN_P1DB_WINDOWS = ((60e-9, 100e-9),) + tuple((139e-9 + 70e-9 * step, 179e-9 +
 
 def chain_p1db(folder):
     levels = CHAIN_P1DB_LEVELS_DBM[1:]
-    points = []
+    points, drops = [], []
     for setting, rf_hz in RF_HZ.items():
         plot = raw.read_one(folder / f"chain_p1db_{setting}.raw")
         time = np.real(plot["time"])
@@ -221,9 +309,11 @@ def chain_p1db(folder):
         # mixer-pin swing and the LNA's own gain drop at the point
         swing_db = np.interp(point, levels, 20 * np.log10(swings[1:]))
         _print(f"mixer_swing_{setting}_v", 10 ** (swing_db / 20))
-        _print(f"lna_drop_{setting}_db", lna_gains[0] - float(np.interp(point, levels, lna_gains[1:])))
+        drops.append(lna_gains[0] - float(np.interp(point, levels, lna_gains[1:])))
+        _print(f"lna_drop_{setting}_db", drops[-1])
         points.append(point)
     _print("chain_p1db_dbm", worst(points, "min"))
+    _print("lna_drop_db", worst(drops, "max"))
 
 
 # ----------------------------------------------------------------------------
@@ -492,7 +582,7 @@ BLOCKS = {"gm": gm_figures, "switching": switching_figures, "tank_lo": tank_lo_f
 
 BENCHES = {"main": main_bench, "ac": ac, "conv": conv, "p1db": p1db, "iso": iso,
            "chain_conv": _printing(chain_figures),
-           "chain_p1db": chain_p1db,
+           "chain_p1db": chain_p1db, "lna": lna,
            "lo_rfin": _printing(lo_rfin_figures),
            **{name: _printing(figures) for name, figures in BLOCKS.items()}}
 

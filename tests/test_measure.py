@@ -367,6 +367,7 @@ def test_post_chain_p1db_figures(tmp_path, capsys):
     assert float(printed["mixer_swing_a_v"]) == pytest.approx(12.59 * open_volts(point, 50) / 2, rel=2e-3)
     assert float(printed["lna_drop_a_db"]) == pytest.approx(0, abs=0.01)
     assert float(printed["lna_drop_b_db"]) == pytest.approx(1, abs=0.1)
+    assert float(printed["lna_drop_db"]) == float(printed["lna_drop_b_db"])
 
 
 def lo_rfin_raw(path, leak_volts, lo_volts=0.85):
@@ -399,3 +400,94 @@ def test_post_lo_rfin_fails_on_cut_raw(tmp_path):
 def test_post_lo_rfin_fails_without_lo(tmp_path):
     lo_rfin_raw(tmp_path / "lo_rfin.raw", 1e-3, lo_volts=0)
     assert post.main(["post", "lo_rfin", str(tmp_path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# LNA noise split
+# ----------------------------------------------------------------------------
+NOISE_SOURCE = 1.0e-9
+
+
+def noise_plot(path, generators, total=None):
+    """A .noise summary plot whose generators give output noise densities
+    in V/sqrt(Hz); the total is their root sum of squares unless given."""
+    names, values = ["frequency"], [np.array([2.2e9])]
+    powers = 0.0
+    for name, density in generators.items():
+        names.append(name)
+        values.append(np.array([density]))
+        if not name.endswith(("_thermal", "_1overf", ".id", ".1overf", ".rd")):
+            powers += density ** 2
+    names.append("onoise_spectrum")
+    values.append(np.array([math.sqrt(powers) if total is None else total]))
+    names.append("inoise_spectrum")
+    values.append(np.array([1.0]))
+    return write_raw(path, "Noise Spectral Density Curves", names, values)
+
+
+def lna_generators(cs_share=0.64):
+    mosfet = "msky130_fd_pr__nfet_01v8"
+    return {
+        "onoise_rsrc": NOISE_SOURCE,
+        "onoise_rsrc_thermal": NOISE_SOURCE,
+        f"onoise.m.xdut.xlna.xm2.{mosfet}": math.sqrt(cs_share) * NOISE_SOURCE,
+        f"onoise.m.xdut.xlna.xm2.{mosfet}.id": 0.7e-9,
+        f"onoise.m.xdut.xlna.xm2.{mosfet}.1overf": 0.3e-9,
+        f"onoise.m.xdut.xlna.xm1.{mosfet}": 0.2e-9,
+        "onoise_r.xdut.xlna.xr1.rbody": 0.3e-9,
+        "onoise_r.xdut.xlna.xr1.rbody_thermal": 0.3e-9,
+        "onoise_r.xdut.xlna.xr1.rhead": 0.1e-9,
+        "onoise_r.xdut.xlna.xrsink.rbody": 0.35e-9,
+        f"onoise.m.xdut.xlna.xbias.xm1r.{mosfet}": 0.05e-9,
+        "onoise_r.xdut.xmixer.xln.rser": 0.04e-9,
+        f"onoise.m.xdut.xmixer.xmacro.xcore_x5.{mosfet}": 0.03e-9,
+        "onoise_rlop": 0.02e-9,
+    }
+
+
+def test_noise_split_known_shares(tmp_path):
+    split = post.noise_split(raw.read_one(noise_plot(tmp_path / "n.raw", lna_generators())))
+    assert split["cs"] == pytest.approx(0.64, rel=1e-6)
+    assert split["cg"] == pytest.approx(0.04 + 0.09 + 0.01, rel=1e-6)
+    assert split["sink"] == pytest.approx(0.1225, rel=1e-6)
+    assert split["bias"] == pytest.approx(0.0025, rel=1e-6)
+    assert split["mixer"] == pytest.approx(0.0016 + 0.0009 + 0.0004, rel=1e-6)
+    assert split["pair"] == 0 and split["cascode"] == 0
+
+
+def test_noise_split_doubled_source_halves_shares(tmp_path):
+    generators = lna_generators()
+    generators["onoise_rsrc"] *= math.sqrt(2)
+    split = post.noise_split(raw.read_one(noise_plot(tmp_path / "n.raw", generators)))
+    assert split["cs"] == pytest.approx(0.32, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["unknown kind", "no group", "short total", "no source"])
+def test_noise_split_rejects_bad_plots(tmp_path, change):
+    generators = lna_generators()
+    total = None
+    if change == "unknown kind":
+        generators["onoise.d.xdut.xlna.d1"] = 0.1e-9
+    elif change == "no group":
+        generators["onoise_r.xdut.xlna.xrnew.rbody"] = 0.1e-9
+    elif change == "short total":
+        total = 1.0e-9
+    else:
+        del generators["onoise_rsrc"], generators["onoise_rsrc_thermal"]
+    with pytest.raises(MeasureError):
+        post.noise_split(raw.read_one(noise_plot(tmp_path / "n.raw", generators, total)))
+
+
+def test_post_lna_prints_each_setting(tmp_path, capsys):
+    for setting, share in zip(post.SETTINGS, (0.64, 0.49, 0.81)):
+        noise_plot(tmp_path / f"lna_noise_{setting}.raw", lna_generators(share))
+    assert post.main(["post", "lna", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["noise_cs_b"]) == pytest.approx(0.49, rel=1e-5)
+    assert float(printed["noise_cs_c"]) == pytest.approx(0.81, rel=1e-5)
+    assert float(printed["noise_f_a"]) == pytest.approx(1 + 0.64 + 0.14 + 0.1225 + 0.0025 + 0.0029, rel=1e-5)
+
+
+def test_post_lna_fails_on_missing_setting(tmp_path):
+    noise_plot(tmp_path / "lna_noise_a.raw", lna_generators())
+    assert post.main(["post", "lna", str(tmp_path)]) == 1
