@@ -1,6 +1,6 @@
 chain_conv: conversion gain of the receive top from the RFIN pin, settings A, B and C
 * ----------------------------------------------------------------------------
-* chain_conv.sp    receive-top conversion gain and LO at the antenna port
+* chain_conv.sp    receive-top conversion gain
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/rx.inc
 .include $ROOT/benches/codes.inc
@@ -22,19 +22,17 @@ Brf    rfs  0  V=2m*sin(2*pi*1e9*v(rf_ghz)*time)
 Rsrc   rfs  rfin  50
 
 * Each setting starts from its own operating point, because an off C-bank
-* plate takes microseconds to return to mid-rail after a code change. The
-* step stays at 10 ps: the LO at the RFIN pin sits near -133 dBm, below what
-* the solver resolves, and moves by 0.4 dB to 3 dB with any longer step.
+* plate takes microseconds to return to mid-rail after a code change.
 .control
 save v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write chain_conv_a.raw v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
 alter vsel dc = 1
 alter vrfghz dc = 2.15
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write chain_conv_b.raw v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
 alter vsel dc = 2
 alter vrfghz dc = 2.25
-tran 10p 120n 0 10p
+tran 20p 120n 0 20p
 write chain_conv_c.raw v(ifp) v(ifn) v(rfin) v(xdut.rfp) v(xdut.rfn)
 .endc

@@ -106,8 +106,8 @@ ANTENNA_OHMS = 50.0
 
 def chain_figures(folder):
     """{figure: value} of the receive top's conversion from the RFIN pin: the
-    chain gain of each setting, the LNA's gain into the mixer's pins during
-    conversion, and the LO tone's power at the antenna port."""
+    chain gain of each setting and the LNA's gain into the mixer's pins during
+    conversion."""
     figures = {}
     for setting, rf_hz in RF_HZ.items():
         plot = raw.read_one(folder / f"chain_conv_{setting}.raw")
@@ -118,11 +118,8 @@ def chain_figures(folder):
             raise MeasureError(f"no RF tone at {rf_hz:g} Hz on the RFIN pin")
         if_amp, _ = tone(time, _differential(plot, "ifp", "ifn"), rf_hz - LO_HZ, *CONV_WINDOW)
         mixer_amp, _ = tone(time, _differential(plot, "xdut.rfp", "xdut.rfn"), rf_hz, *CONV_WINDOW)
-        lo_amp, _ = tone(time, pin, LO_HZ, *CONV_WINDOW)
         figures[f"cg_{setting}_db"] = 20 * math.log10(if_amp / rf_amp)
         figures[f"lna_gain_{setting}_db"] = 20 * math.log10(mixer_amp / rf_amp)
-        figures[f"lo_at_rfin_{setting}_dbm"] = 10 * math.log10(max(lo_amp, 1e-15) ** 2 / (2 * ANTENNA_OHMS) / 1e-3)
-    figures["lo_at_rfin_dbm"] = max(figures[f"lo_at_rfin_{setting}_dbm"] for setting in RF_HZ)
     return figures
 
 

@@ -15,14 +15,16 @@ from elkhorn import model  # noqa: E402
 CONFIG = "crossings/elkhorn_crossings.toml"
 LIMITS = "signoff/elkhorn.limits.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
-BENCHES = ["ac", "conv", "p1db", "gm", "tank", "cbank", "startup", "power", "ifbuf", "model", "lna", "chain_conv",
-           "chain_p1db"]
+BENCHES = ["ac", "conv", "p1db", "gm", "tank", "cbank", "startup", "power", "ifbuf", "model", "lna", "boost",
+           "chain_noise", "chain_conv", "chain_p1db"]
 # the model prints every block figure; its table keeps these
 KEYS = {"ifbuf": ["gain_a", "gain_b", "gain_c", "bw_ghz"],
         "lna": ["s11_db", "gain_db", "nf_db", "node_g_ms", "node_c_pf", "balance_db", "balance_deg", "headroom_v",
                 "current_ma"],
+        "chain_noise": ["nf_lna_a_db", "emf_gain_a", "nf_a_db", "nf_b_db", "nf_c_db"],
+        "boost": ["boost_loop_db", "boost_peak_mhz", "boost_rf_db"],
         "chain_p1db": ["chain_p1db_a_dbm", "chain_p1db_b_dbm", "chain_p1db_c_dbm", "chain_p1db_dbm", "lna_drop_db"],
-        "chain_conv": ["cg_a_db", "cg_b_db", "cg_c_db", "lna_gain_a_db", "lo_at_rfin_dbm"],
+        "chain_conv": ["cg_a_db", "cg_b_db", "cg_c_db", "lna_gain_a_db", "lna_gain_b_db", "lna_gain_c_db"],
         "startup": ["tail_ratio", "quad_ratio", "lna_ratio", "core_ma", "lna_ma"],
         "gm": ["g_200_ms", "c_g_200_ms", "step_db"],
         "p1db": ["p1db_a_dbm", "p1db_b_dbm", "p1db_c_dbm", "tank_peak_a_v", "tank_peak_b_v", "tank_peak_c_v",

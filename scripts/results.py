@@ -38,7 +38,7 @@ FIGURES = {
               "nf_c_db", "l_a_nh", "c_a_pf", "c_b_pf", "c_c_pf", "eta_a", "eta_b", "eta_c", "chain_cg_a_db",
               "chain_cg_b_db", "chain_cg_c_db", "chain_cg_error_db", "chain_nf_a_db", "chain_nf_b_db", "chain_nf_c_db"],
     "lna": ["s11_db", "gain_db", "nf_db", "balance_db", "balance_deg", "headroom_v", "current_ma"],
-    "chain_conv": ["cg_a_db", "cg_b_db", "cg_c_db", "lna_gain_a_db", "lo_at_rfin_dbm"],
+    "chain_conv": ["cg_a_db", "cg_b_db", "cg_c_db", "lna_gain_a_db", "lna_gain_b_db", "lna_gain_c_db"],
     "chain_noise": ["nf_lna_a_db", "nf_a_db", "nf_b_db", "nf_c_db"],
     "chain_p1db": ["chain_p1db_a_dbm", "chain_p1db_b_dbm", "chain_p1db_c_dbm", "chain_p1db_dbm", "lna_drop_a_db"],
 }
