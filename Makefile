@@ -89,7 +89,7 @@ main: build
 # ----------------------------------------------------------------------------
 budget:
 	python3 scripts/error_budget.py > doc/error_budget.rst
-	python3 scripts/lna_budget.py > doc/lna_budget.rst
+	python3 scripts/lna_budget.py --output doc/lna_budget.rst
 
 codes: layout
 	python3 scripts/search_codes.py --write
