@@ -210,17 +210,17 @@ noise     .noise with the quad held                                        held 
 ========= ================================================================ =============
 
 The model's figures are in the first table of section 5 (``make results``, model bench on
-the extracted macro). Its conversion gain lies within 0.038 dB of the transistors' in all
-three settings at every corner (row model_cg, at most 1 dB; worst at tt), and setting C's
-model gain is 6.65 dB at worst (ss_hot, project row model_gain_c, at least 5 dB). Its
+the extracted macro). Its conversion gain lies within 0.045 dB of the transistors' in all
+three settings at every corner (row model_cg, at most 1 dB; worst at ss_hot), and setting
+C's model gain is 6.67 dB at worst (ss_hot, project row model_gain_c, at least 5 dB). Its
 fitted inductance is 40.0 nH to 40.1 nH against the 40 nH model. Before the tank_lift
 deck the model's C P1dB at ff_hot read -5.02 dBm against the p1db bench's -9.19 dBm,
 because C's tank there swings about 0.44 V over the supply at the bench's point. With
-the pfets' current in the model it reads -9.64 dBm there, and -8.82 dBm at tt against
-the bench's -8.89 dBm (model and p1db benches at tt and ff_hot, extracted macro); A at
-ff_hot reads -9.46 dBm against -8.71 dBm. Over the five corners the model's C P1dB lies
-within 0.45 dB of the bench's and its P1dB over the settings 0.07 dB to 0.51 dB below the
-bench's (``make results``, doc/results.rst). No row gates the model's P1dB. IIP3 on the model is -3.5 dBm at
+the pfets' current in the model it reads -9.66 dBm there, and -8.83 dBm at tt against
+the bench's -8.87 dBm (model and p1db benches at tt and ff_hot, extracted macro, ``make
+results``). Over the five corners the model's C P1dB lies within 0.48 dB of the bench's
+and its P1dB over the settings 0.09 dB to 0.54 dB below the bench's (``make results``,
+doc/results.rst). No row gates the model's P1dB. IIP3 on the model is -3.5 dBm at
 ss_cold and 0.4 dBm at ff_hot in A, and -1.0 dBm to 2.2 dBm in C (stretch row iip3, at
 least -5 dBm). With every degeneration leg at 1.04 kohm instead of 104 ohm (fault
 degeneration_legs), the transistors' gain A at tt fell from 10.58 dB to -10.41 dB (conv,
@@ -242,15 +242,16 @@ five tones of the same run as dots. Its tables are in doc/model_curves.rst.
 ------------
 
 ``make crossings`` runs the ac, conv, p1db, gm, tank, cbank, startup, power, ifbuf,
-model, lna and chain_conv benches on the extracted macro at the five corners and at the eight crossings of ss
-devices with low R and C and ff devices with high R and C, at both supply ends and both
-temperature ends. Its generated report is doc/crossings.rst, with every row judged at
+model, lna, boost, chain_noise, chain_conv and chain_p1db benches on the extracted macro
+at the five corners, at the eight crossings of ss devices with low R and C and ff
+devices with high R and C, at both supply ends and both temperature ends, and at two
+crossings of -40 C, 1.98 V and high R and C with tt and fs devices. Its generated report is doc/crossings.rst, with every row judged at
 every corner and crossing and the misses listed. Over corners and crossings the
 conversion gain stays at or above 6.11 dB (A), 1.79 dB (B) and 6.27 dB (C), all at ff,
 1.62 V, 85 C, high R and C, the conversion bandwidth within 39.1 MHz to 53.1 MHz (A and
 B) and 40.9 MHz to 57.6 MHz (C), C's held centre within 235.7 MHz to 261.8 MHz, the
--14 dBm tank peak at or under 0.342 V (ff_cold), the P1dB at or above -12.41 dBm
-(ss_cold), the gain step within 2.44 dB to 2.90 dB, the held gains at or above 12.4 dB
+-14 dBm tank peak at or under 0.342 V (ff_cold), the P1dB at or above -12.49 dBm
+(tt devices, -40 C, 1.98 V, high R and C), the gain step within 2.44 dB to 2.90 dB, the held gains at or above 12.4 dB
 (A), 7.8 dB (B) and 13.0 dB (C), the IF buffer's -3 dB frequency at or above 2.14 GHz
 (ss_cold), and the model within 0.038 dB of the transistors' conversion gain. Two project
 rows miss, both listed in signoff/pending: tank_balanced_a at the four crossings of ss
@@ -259,17 +260,19 @@ stays within its limits (49.1 MHz to 53.1 MHz in A), and the stretch row bw_matc
 three settings' held bandwidths within 10% of their mean) at ss_hot (14.1%) and at the
 two hot crossings of ff devices with high R and C (13.2% at 1.62 V, 11.2% at 1.98 V).
 
-The receive top's benches (LNA schematic, extracted macro) hold the LNA's gain at or
-above 17.27 dB (ss devices, low R and C, 1.62 V, 85 C), its noise figure at or under
-4.78 dB (the same crossing), its balance within 0.80 dB and 7.97 degrees, its common-gate
-Vds - Vdsat at or above 0.40 V and the LO at the RFIN pin at or under -128.2 dBm, and the
-LNA's start-up ratio is 1.000 at every corner and crossing. Two LNA rows miss at one
-crossing, ff devices at 1.62 V, 85 C and high R and C, and both are listed in
-signoff/pending: S11 reads -9.71 dB (at most -10 dB), because the input node's
-conductance falls to 12.6 mS as the reference's res_high_po rises, and the chain's
-conversion gain A 23.76 dB (at least 24 dB), where the mixer's own gain A is at its lowest
-(6.11 dB). Setting B and C's chain gains hold there (19.65 dB and 24.11 dB). Three changes
-to the common-gate stage were run and none reached -10 dB (doc/failures.rst, failure 36).
+The receive top's benches (LNA schematic with its wire loads, extracted macro) run at
+the five corners, the eight crossings above and two more: -40 C, 1.98 V and high R and
+C with typical devices and with fast n-channel and slow p-channel devices, where the
+constant-gm tail runs least current while the cold devices carry the most gain. Over
+those fifteen points the LNA's S11 stays at or under -10.54 dB (ff_cold), its gain
+within 18.29 dB (ff devices, 1.62 V, 85 C, high R and C) to 22.27 dB (ff_cold), its noise
+figure at or under 3.93 dB (ss_hot), its input node's conductance at or above 17.97 mS,
+its balance within 1.35 dB (ss devices, low R and C, 1.62 V, 85 C) and 0.92 degrees,
+its common-gate Vds - Vdsat at or above 0.18 V, and its boost loop's gain at or under
+-1.59 dB. The chain's gains stay at or above 24.52 dB (A), 20.41 dB (B) and 24.83 dB (C)
+at ff devices, 1.62 V, 85 C, high R and C, and its input P1dB at or above -26.34 dBm
+(ff devices, -40 C, 1.98 V, high R and C), and the LNA's start-up ratio is 1.000
+everywhere. Every LNA and chain row holds at every corner and crossing.
 
 8. Layout
 ---------
@@ -351,10 +354,12 @@ The plan was read in a review outside the project (R1 to R10, and S1 and S2 from
 second reading). R11 to R20 came from runs at the crossings and from a reading of the
 repair plan, and R21 to R25 from the model's block decks and the degeneration fault; the
 model had no reading outside the project. R26 to R32 came from a fresh reading of the plan
-for setting C and the drawn macro, and from reading the landed documents, and R33 to R41
+for setting C and the drawn macro, and from reading the landed documents, R33 to R41
 from a fresh reading of the plan for the receive front end and from reading what had
-landed. doc/design_review.rst keeps every finding with the run that covers it. Nineteen
-findings blocked a row or a required part. The following table gives
+landed, and R42 to R48 from a fresh reading of the plan for the drawn receive top, a
+.noise run with every generator printed and crossings held out from the project.
+doc/design_review.rst keeps every finding with the run that covers it. Twenty-three
+findings blocked a row, a figure or a required part. The following table gives
 them with their fix in short.
 
 ==== ======================================================= ================================
@@ -379,6 +384,10 @@ R34  single balun stage's poles 28 degrees apart             second stage, equal
 R35  no headroom for a quiet sink at ff_hot                  degenerated sink; lna_headroom
 R37  LNA reference without start-up                          start-up branch; lna_startup
 R38  one stage leaves the chain's estimate at 11.6 dB        two stages; chain_noise
+R42  input capacitor's plates put S11 at -8.2 dB at tt       stacked MIM, gm boost; lna
+R44  LO at RFIN judged without the receive macro's wiring    lo_rfin over 30 samples; planned
+R47  chain P1dB under -28 dBm at -40 C, 1.98 V, high R       new crossings; chain_p1db
+R48  LNA gain 16.92 dB at 85 C, 1.62 V, high R and C         replica bias; lna at crossings
 ==== ======================================================= ================================
 
 doc/failures.rst keeps each design failure met with its cause and fix, and
@@ -389,24 +398,32 @@ loss and the off plates' loss, and the runs that weighed the levers on the quad'
 ---------------------
 
 elkhorn_rx puts elkhorn_lna ahead of the mixer: a 50 ohm single-ended antenna port at
-RFIN, a balun, and about 20 dB of gain into the mixer's RF pins, which lowers the receive
+RFIN, a balun, and about 21 dB of gain into the mixer's RF pins, which lowers the receive
 path's noise estimate from the mixer's own 11.9 dB to 12.6 dB to under 11 dB at tt. The
 LNA follows the common-gate and common-source noise-cancelling balun of sections 5.8.1
 and 5.8.3 of "CMOS Wide Tuning Gilbert Mixer with Controllable IF Bandwidth in Upcoming
 RF Front End for Multi-Band Multi-Standard Applications" (J. Ren, 2022), and its
 sections 6.1 to 6.3 place such an LNA ahead of the tunable mixer; here it has no
-inductor. A 25 pF input capacitor (sixteen 28 um MIM units) couples RFIN to the input
-node. A common-gate nfet (W 56, L 0.15, 1.3 mA) sets the input's real part near 50 ohm
-and gives the non-inverting output on 400 ohm. A common-source nfet (W 240, 7.2 mA) under
-a cascode, its gate AC-coupled from the input node and biased on its own, gives the
-inverting output on 119 ohm and cancels the common-gate device's channel noise at the
-differential output. The input node's current goes to a long sink (W 32, L 0.5) over a
-210 ohm resistor, whose noise is close to the resistor's. A differential pair (W 64 a
-side, 20 ohm of degeneration a side, a shared 100 ohm tail and 178 ohm loads) takes the
-two outputs, evens out their imbalance and drives the mixer's 0.47 pF pins with equal
-time constants. The LNA's own constant-gm reference (elkhorn_lnabias, res_high_po, with
-a start-up branch) biases each stage through a replica. doc/lna_budget.rst (``make
-budget``) gives the hand budget behind these sizes.
+inductor.
+
+A 22 pF input capacitor (elkhorn_lnacap, seven 28 um cap_mim_m3_1 units, each with a
+cap_mim_m3_2 unit over it) couples RFIN to the input node. Its met3 and met5 plates are
+on the pin, so the shared met4 plate on the input node sees no substrate. A common-gate
+nfet (W 44, L 0.15, 1.1 mA) gives the non-inverting output on 650 ohm, and its gate is
+driven in antiphase from the common-source cascode's source through 4.7 pF. That gm
+boost raises the stage's effective transconductance about 1.7 times, so a narrow device
+sets the input's real part near 50 ohm and the input node stays light. The input node's
+current returns through a plain 540 ohm res_high_po, whose noise is a resistor's and
+whose conductance counts towards the match. A common-source nfet (W 256, 6.6 mA) under a
+cascode, its gate AC-coupled from the input node and biased on its own, gives the
+inverting output on 117 ohm and cancels the common-gate device's channel noise at the
+differential output. A differential pair (W 96 a side, 1.8 mA a side, 43 ohm of
+degeneration a side and 167 ohm loads) on a tail current source takes the two outputs,
+rejects their common mode and drives the mixer's pins with equal time constants. The
+LNA's own constant-gm reference (elkhorn_lnabias, res_high_po, with a start-up branch)
+runs its devices at the RF devices' inversion level, and every stage takes its current
+from a replica at its own current density. The hand budget behind these sizes is the
+LNA budget page (``make budget``).
 
 ============== ========= ==================================================================
 Port           Direction Function
@@ -416,40 +433,77 @@ RFIN           input     RF from a 50 ohm antenna, AC-coupled on chip
 OUTP, OUTN     output    to the mixer's RFP and RFN; OUTP is in phase with RFIN
 ============== ========= ==================================================================
 
+**Wire loads.** Until the LNA is drawn, every small-signal and transient bench of the
+receive top carries its estimated plates and routes from one include
+(benches/lna_wires.inc); the start-up bench, a slow supply ramp, runs without them. Each MIM unit's
+plate is taken from Magic's extraction of one kit cap_mim_m3_1 cell (16.35 fF for the met3
+bottom plate of a 28 um unit, 2.91 fF for its top plate) on the node that the netlist
+gives it, and each route from Magic's nominal met2 to met5 rules (area and fringe to
+substrate): 100 um of met5 from the RFIN pin, about 24 fF of plates and straps on the
+input node
+and 100 um of met4 from each output to the mixer's pin. The extraction of the drawn LNA
+replaces the include.
+
 The table below gives the LNA's and the chain's figures at the five corners, with the
-LNA as a schematic and the mixer as the drawn macro's extraction. The LNA figures come
-from ``signoff sim signoff/elkhorn.toml lna --corner CORNER`` (.ac at 2.15, 2.2 and
-2.25 GHz with the mixer as the load and its quad held; .noise at each setting's RF), the
-chain gains from ``chain_conv`` (each setting as its own transient from the RFIN pin to
-IFP and IFN) and the chain's compression from ``chain_p1db`` (a staircase in dBm
-available from 50 ohm, 2 dB a step, the 1 dB point taken from the -60 dBm step's gain).
-The gain is from the RFIN pin's voltage to the mixer's differential pin voltage, and
-the chain gain from the RFIN pin to the IF's differential voltage.
+LNA as a schematic with its wire loads and the mixer as the drawn macro's extraction,
+from ``make crossings`` (doc/crossings.rst). The LNA figures come from the lna bench (.ac
+at 2.15, 2.2 and 2.25 GHz with the mixer as the load and its quad held; .noise at each
+setting's RF), the chain gains from chain_conv (each setting as its own transient from
+the RFIN pin to IFP and IFN) and the chain's compression from chain_p1db (a staircase in
+dBm available from 50 ohm, 2 dB a step, the 1 dB point taken from the -60 dBm step's
+gain). The gain is from the RFIN pin's voltage to the mixer's differential pin voltage.
+The input node's figures are the admittance at RFIN at 2.2 GHz less the input
+capacitor's series impedance (taken from a copy of it in the same deck), so they hold the
+devices, plates and routes behind the pin.
 
-======================================= ============== ======= ======= ======= ======= =======
-Figure                                  Limit          tt      ss_hot  ss_cold ff_cold ff_hot 
-======================================= ============== ======= ======= ======= ======= =======
-S11, worst of 2.15 to 2.25 GHz (dB)     at most -10    -11.71  -11.18  -11.24  -13.13  -11.51 
-LNA gain, worst setting (dB)            at least 17    19.95   17.29   18.78   22.58   17.58  
-LNA noise figure, worst setting (dB)    at most 5      3.78    4.56    3.97    3.49    4.23   
-Balance, amplitude (dB)                 at most 1.5    0.57    0.37    0.39    0.23    0.34   
-Balance, phase from opposition (deg)    at most 15     4.2     8.0     4.7     2.9     6.5    
-Common-gate Vds - Vdsat (V)             at least 0.1   0.637   0.437   0.713   0.935   0.415  
-LNA current (mA)                        at most 12, tt 11.46   10.92   7.87    12.50   14.80  
-Chain conversion gain A (dB)            at least 24    30.04   24.16   26.08   33.55   26.64  
-Chain conversion gain B (dB)            at least 19    25.48   20.23   21.92   28.86   22.32  
-Chain conversion gain C (dB)            at least 24    30.63   24.34   26.39   34.39   27.47  
-LO at the RFIN pin, worst setting (dBm) none           -133.2  -135.2  -134.9  -133.0  -132.4 
-Chain input P1dB A (dBm)                at least -28   -25.39  -23.16  -26.73  -27.47  -20.87 
-Chain input P1dB B (dBm)                at least -28   -25.42  -23.24  -26.89  -27.54  -20.23 
-Chain input P1dB C (dBm)                at least -28   -24.36  -22.25  -25.71  -26.29  -21.01 
-======================================= ============== ======= ======= ======= ======= =======
+========================================= ============== ======= ======= ======= ======= =======
+Figure                                    Limit          tt      ss_hot  ss_cold ff_cold ff_hot 
+========================================= ============== ======= ======= ======= ======= =======
+S11, worst of 2.15 to 2.25 GHz (dB)       at most -10    -11.89  -12.60  -12.72  -10.54  -11.18
+LNA gain, worst setting (dB)              at least 17    20.70   19.33   20.04   22.27   19.34
+LNA noise figure, worst setting (dB)      at most 5      3.61    3.93    3.70    3.28    3.76
+Input node conductance (mS)               none           22.2    18.9    20.6    26.5    21.6
+Input node capacitance (pF)               none           0.681   0.581   0.603   0.800   0.738
+Balance, amplitude (dB)                   at most 1.5    0.43    0.68    0.48    0.35    0.69
+Balance, phase from opposition (deg)      at most 15     0.46    0.92    0.44    0.51    0.48
+Common-gate Vds - Vdsat (V)               at least 0.1   0.360   0.283   0.536   0.659   0.207
+LNA current (mA)                          at most 12, tt 11.71   10.67   8.59    13.02   14.74
+Boost loop gain, largest (dB)             at most 0      -4.56   -4.28   -5.19   -4.64   -3.74
+Chain conversion gain A (dB)              at least 24    30.79   26.18   27.34   33.25   28.41
+Chain conversion gain B (dB)              at least 19    26.25   22.26   23.21   28.57   24.09
+Chain conversion gain C (dB)              at least 24    31.34   26.33   27.59   34.05   29.22
+Chain input P1dB A (dBm)                  at least -28   -23.77  -23.16  -25.41  -24.87  -21.19
+Chain input P1dB B (dBm)                  at least -28   -23.80  -23.24  -25.60  -24.97  -20.55
+Chain input P1dB C (dBm)                  at least -28   -22.51  -21.93  -23.87  -23.30  -21.32
+LNA's own drop at the chain's point (dB)  none           0.43    0.53    0.49    0.45    0.57
+========================================= ============== ======= ======= ======= ======= =======
 
-The chain's compression comes from the mixer's swing more than from the LNA: at each
-corner's point the LNA alone has lost 0.53 dB to 0.59 dB in A, and the mixer's pins swing
-0.13 V (ss_cold) to 0.23 V (ff_hot) differential. The points at the cold corners stand
-nearest the row, because both the LNA and the mixer carry the most gain there
-(doc/failures.rst, failure 35).
+The ten project crossings of section 7 hold every LNA and chain row as well; their
+figures are in doc/crossings.rst.
+
+**Noise split.** The lna bench prints each group of noise generators' share of the LNA's
+noise factor from the same .noise run as its noise figure (ngspice's summary point keeps
+every generator's output noise), each share being the group's output noise power over
+the antenna source's. The following table gives the split at tt.
+
+========================================== ======== ======== ========
+Group                                      A        B        C
+========================================== ======== ======== ========
+common-source device                       0.630    0.628    0.632
+common-gate device and its load            0.231    0.231    0.232
+sink resistor                              0.094    0.094    0.094
+output pair, its loads, degeneration, tail 0.249    0.243    0.254
+common-source load                         0.045    0.045    0.045
+cascode                                    0.010    0.010    0.011
+bias (reference, replicas, gate resistors) 0.023    0.023    0.023
+mixer                                      0.003    0.003    0.003
+noise factor F_L                           2.285    2.276    2.295
+========================================== ======== ======== ========
+
+At ss_hot, the noisiest corner, A's split reads 0.712, 0.272, 0.081, 0.304, 0.046, 0.018,
+0.021 and 0.004 (F_L 2.458). The common-source device, whose share is gamma / (gm2 Rs)
+with the kit's gamma near 1.7 at L 0.15, sets the noise figure at the current that the
+LNA's 12 mA row leaves.
 
 **Noise convention.** ngspice has no periodic noise analysis, so the chain's figure is an
 estimate in the mixer's own convention. The chain's held noise factor is
@@ -464,25 +518,32 @@ chain as it does for the mixer alone. An ideal LNA ahead of a noiseless mixer th
 reads 6.93 dB whatever its gain (tests/test_model.py). The chain_noise bench at tt (one
 deck that runs the LNA's .noise and the mixer's held .noise) gives:
 
-======= ======== ============== ================= ===== ================
-Setting LNA F_L  LNA NF (dB)    mixer held NF (dB) A    chain NF (dB)
-======= ======== ============== ================= ===== ================
-A       2.382    3.77           4.92              5.62  10.94
-B       2.374    3.75           5.69              5.74  10.98
-C       2.390    3.78           5.55              5.77  10.99
-======= ======== ============== ================= ===== ================
+======= ======== ============== ================== ===== ================
+Setting LNA F_L  LNA NF (dB)    mixer held NF (dB) A     chain NF (dB)
+======= ======== ============== ================== ===== ================
+A       2.285    3.59           4.92               5.25  10.80
+B       2.276    3.57           5.69               5.37  10.85
+C       2.295    3.61           5.55               5.35  10.87
+======= ======== ============== ================== ===== ================
 
-against the project's row of at most 11 dB at tt, so the row holds by 0.01 dB to 0.06 dB.
-The model (model bench at tt, extracted macro) reads 10.94 dB, 10.98 dB and 11.02 dB from
-the LNA block deck's noise factor and gain and the mixer model; no row judges the
-model's noise, and its C lies 0.03 dB above the deck's.
+against the project's row of at most 11 dB at tt.
+
+**Stability.** The gm boost closes a loop from the input node through the common-source
+device, its cascode's source and the boost capacitor to the common-gate gate. The boost
+bench breaks it in a copy of the LNA's netlist at the cascode's source, where the
+capacitor's impedance is far above the driving 1/gm, drives it with a 1 V AC source and
+reads the return from 1 kHz to 40 GHz. Its largest magnitude is -4.6 dB at tt (near
+18 MHz, where the AC couplings and the unterminated input node meet) and -1.6 dB at
+worst over the corners and crossings (ss devices, low R and C, 1.62 V, 85 C), and
+-10.0 dB at 2.2 GHz at tt. Below unity at every frequency, the loop cannot oscillate
+whatever its phase (row lna_boost_loop, at most 0 dB).
 
 **Power and start-up.** The power bench at tt runs the receive top with the LNA on its
-own source: the mixer 32.22 mW (the specification's row), the LNA 11.46 mA (row
-lna_current, at most 12 mA) and the receive top 52.85 mW (row rx_power, at most 55 mW),
-in A. The LNA draws 7.9 mA at ss_cold and 14.8 mA at ff_hot (lna bench). The startup
+own source: the mixer 32.22 mW (the specification's row), the LNA 11.71 mA (row
+lna_current, at most 12 mA) and the receive top 53.30 mW (row rx_power, at most 55 mW),
+in A. The LNA draws 8.6 mA at ss_cold and 14.7 mA at ff_hot (lna bench). The startup
 bench ramps the supply in 20 us and reads the LNA's current over its operating-point
-value: 1.000 at tt (row lna_startup, 0.95 to 1.05).
+value: 1.000 at every corner and crossing (row lna_startup, 0.95 to 1.05).
 
 **LO at the antenna port.** The LO leaks back through the mixer's RF pins and the LNA to
 RFIN. A radio's receiver spurious emissions at the antenna connector are limited to
@@ -493,54 +554,68 @@ in each of 30 mismatch samples at tt. The lo_rfin bench runs the receive top in 
 with the LO alone (2.0 GHz in every setting, 0 dBm available from 100 ohm differential)
 and the antenna's 50 ohm without EMF, and gives the 2 GHz tone at the RFIN pin as power
 delivered to 50 ohm. The figure holds the coupling of the extracted macro and of the LNA's
-schematic only. Substrate coupling is not in it, because neither netlist carries a
-substrate network.
+schematic with its wire loads only. Substrate coupling is not in it, because neither
+netlist carries a substrate network.
 
 The leak settles with a time constant of about 48 ns after the LO starts, so the bench
-runs 200 ns at a 10 ps step and reads the last 20 LO periods. At tt a 600 ns run moves
-the nominal figure by 0.71 dB and the worst sample's by 0.06 dB, and a 5 ps step
-moves them by 0.86 dB and 0.08 dB. A 20 ps step reads the nominal figure 5 dB high.
-The table below gives the figure with nominal devices at the five corners and over the
-30 samples at tt.
+runs 200 ns at a 10 ps step and reads the last 20 LO periods. On the previous LNA at tt a
+600 ns run moved the nominal figure by 0.71 dB and the worst sample's by 0.06 dB, and a
+5 ps step moved them by 0.86 dB and 0.08 dB. The table below gives the figure with
+nominal devices at the five corners and over the 30 samples at tt (lo_rfin bench,
+``signoff sim`` with ``--samples 0`` and with the row's 30 samples).
 
 =================================== ============== ============================
 Run                                 Limit          LO at the RFIN pin (dBm)
 =================================== ============== ============================
-tt, nominal devices                 none           -139.4
-ss_hot, nominal devices             none           -140.5
-ss_cold, nominal devices            none           -139.4
-ff_cold, nominal devices            none           -137.1
-ff_hot, nominal devices             none           -139.0
-tt, 30 mismatch samples, worst      at most -60    -119.9 (sample 7)
-tt, 30 mismatch samples, median     none           -130.2
-tt, 30 mismatch samples, lowest     none           -155.4
+tt, nominal devices                 none           -133.4
+ss_hot, nominal devices             none           -135.0
+ss_cold, nominal devices            none           -133.4
+ff_cold, nominal devices            none           -131.0
+ff_hot, nominal devices             none           -133.7
+tt, 30 mismatch samples, worst      at most -60    -117.9 (sample 23)
+tt, 30 mismatch samples, median     none           -127.8
+tt, 30 mismatch samples, lowest     none           -146.0
 =================================== ============== ============================
 
 The LO reaches the LNA's outputs as common mode, and the worst sample's leak stays about
-60 dB under the row. Near -140 dBm the run's length and the step still move the nominal
-figure by up to 0.9 dB, which that margin makes immaterial. The chain_conv bench prints a
-higher nominal figure (-133.2 dBm at tt), because its window starts 40 ns after the LO,
-before the leak has settled.
+58 dB under the row. The length and step checks above were not repeated on the present
+LNA; a decibel on a figure this far under the row does not move the verdict.
 
 **Model.** The model computes the chain's gain as the LNA block deck's gain from the pin
 times the mixer model's conversion gain, its noise by the formula above, and its
-compression from the mixer model with the LNA held linear (so the model's chain P1dB,
--23.3 dBm in A at tt, lies above the bench's -25.4 dBm, where the LNA has lost 0.53 dB).
-Its chain gain lies within 0.35 dB of chain_conv's at tt (row model_chain_gain, at most
-1 dB at every corner).
+compression from the mixer model with the LNA held linear. Its chain gain lies within
+0.33 dB of chain_conv's at tt, ss_hot and ff_cold (row model_chain_gain, at most 1 dB at
+every corner).
 
 **Planted fault.** tests/faults/lna_cs_gate_node.patch couples the common-source gate
 from the common-gate drain instead of the input node, so the common-gate device's noise
-adds at the output instead of cancelling. On the lna bench at tt it reads a noise figure
-of 6.40 dB (row lna_nf, at most 5 dB) and an amplitude balance of 4.65 dB, and CI's
-faults check catches it on lna_nf.
+adds at the output instead of cancelling. The lna deck with the patch applied reads a
+noise figure of 7.77 dB at tt and 6.74 dB to 8.83 dB over the five corners (row lna_nf,
+at most 5 dB), and CI's faults check catches it on lna_nf.
 
-**Margins.** The LNA's and the chain's rows hold at the five corners, some with little to
-spare: the chain's noise estimate by 0.01 dB (C), the LNA's gain by 0.29 dB (ss_hot), the
-chain gain in A by 0.16 dB (ss_hot) and the chain's compression by 0.46 dB (ff_cold). The
-LNA's gain spans 5.3 dB over the corners, because the gm of its L 0.15 devices rises at
-the cold corners faster than the constant-gm reference lowers their current; a reference
-whose devices share the RF devices' inversion level is the lever for the drawn LNA.
+**Budget.** The following table gives each budget line of the LNA's margin step against
+its figure, LNA schematic with its wire loads, mixer extracted, from ``make crossings``
+(the five corners and the ten project crossings). Six lines are missed after three
+recorded attempts each (doc/failures.rst, failure 42); every row that they guard is
+met.
+
+======================================== ============= ================ ======================== =======
+Budget line                              Budget        Row              Figure                   Budget
+======================================== ============= ================ ======================== =======
+LNA noise figure at tt                   3.5 dB        at most 5 dB     3.61 dB                  missed
+LNA noise figure at the worst corner     4.3 dB        at most 5 dB     3.93 dB (ss_hot)         met
+Chain noise estimate at tt, A, B, C      10.7 dB       at most 11 dB    10.80, 10.85, 10.87 dB   missed
+LNA gain, corners and crossings          18.5 to 22 dB at least 17 dB   18.29 to 22.27 dB        missed
+Chain gain A, C at the worst corner      25 dB         at least 24 dB   26.18, 26.33 dB (ss_hot) met
+Chain gain B at the worst corner         20 dB         at least 19 dB   22.26 dB (ss_hot)        met
+Chain P1dB, corners and crossings        -27.3 dBm     at least -28 dBm -26.34 dBm               met
+LNA's drop at the chain's 1 dB point     0.55 dB       printed          0.62 dB                  missed
+S11, corners and crossings               -11 dB        at most -10 dB   -10.54 dB (ff_cold)      missed
+Input conductance, corners and crossings 17 mS         printed          17.97 mS                 met
+Input node capacitance at tt             0.65 pF       printed          0.681 pF                 missed
+LNA current at tt                        12 mA row     at most 12 mA    11.71 mA                 met
+Receive top's power at tt                55 mW row     at most 55 mW    53.30 mW                 met
+======================================== ============= ================ ======================== =======
 
 12. Open items
 --------------
@@ -551,8 +626,9 @@ C, where the conversion bandwidth stays within its limits), the three-setting ba
 match, a stretch row that misses 10% at ss_hot (14.1%, extracted macro) and at two hot
 crossings of ff devices with high R and C (13.2% and 11.2%), and three findings in the
 PDK's files that the project cannot change. Every row of the LNA and the receive chain is
-met at the five corners with the LNA as a schematic, some with thin margins (section 11),
-and the LO at the RFIN pin is met over 30 mismatch samples at tt. The LNA is drawn in the
-next step, and signoff/pending lists its layout as not built. At the crossing of ff
-devices, 1.62 V, 85 C and high R and C the LNA's S11 (-9.71 dB) and the chain's gain A
-(23.76 dB) miss their rows. Both are listed (section 7).
+met at the five corners and the ten project crossings with the LNA as a schematic with
+its estimated wire loads, and the LO at the RFIN pin is met over 30 mismatch samples at
+tt. Six budget lines of the LNA's margin step are missed with their best figures stated
+in section 11. The LNA is drawn in the next step, and the receive top becomes one hard
+macro with its own configuration and the LO row on its extraction at the five corners;
+signoff/pending lists both as not built.

@@ -21,7 +21,9 @@ setting C and the drawn macro, and R31 and R32 from reading the landed documents
 on, every row is covered on the drawn macro's extraction, where only the inductor model
 stays a schematic. R33 to R41 came from a fresh reading of the plan for the receive front
 end and from reading what had landed (section 4); there the LNA is a schematic ahead of
-the drawn macro.
+the drawn macro. R42 to R48 came from a fresh reading of the plan for the drawn receive
+top, a .noise run and crossings held out from the project (section 5); from the LNA's
+margin step on, the LNA is a schematic with its estimated wire loads.
 
 2. Findings
 -----------
@@ -319,7 +321,7 @@ strap resistance added.
        37.5 MHz limit (ac bench on the crossings' configuration, extracted core, outside
        CI).
    * - R31
-     - With eta defined through G and h_in, the model's gain reduces to g_conv |Z| h_buf,
+     - With eta defined through G and h_in, the model's gain reduces to g_conv ``|Z|`` h_buf,
        so G and h_in cancel and serve only the referral of the third-order term.
      - minor
      - The datasheet's model section states the reduced equation and the deck behind
@@ -366,50 +368,52 @@ otherwise.
      - A single balun stage with 300 ohm and 100 ohm loads and 0.3 pF on each puts its
        output poles 28 degrees apart against the 15 degree balance row.
      - blocks
-     - The balun drives a light node (its loads 400 ohm and 119 ohm see about 0.11 pF),
-       and a second stage, a differential pair with equal 178 ohm loads, drives the
-       mixer's pins.
-     - lna bench at the five corners: balance within 0.57 dB and 8.0 degrees (rows
-       lna_balance_db and lna_balance_deg); ``make crossings``: within 0.80 dB and 8.0
-       degrees at the corners and the eight crossings.
+     - The balun drives a light node, and a second stage, a differential pair with equal
+       loads, drives the mixer's pins. Since the margin step the balun's loads are
+       650 ohm and 117 ohm and the pair's 167 ohm, on a tail current source that rejects
+       the first stage's common mode.
+     - lna at the five corners and the ten project crossings (``make crossings``):
+       balance within 1.35 dB and 0.92 degrees (rows lna_balance_db and
+       lna_balance_deg).
    * - R35
      - At ff_hot and 1.62 V a constant-gm bias runs about 1.44 times its tt current, so
        a resistive common-gate load leaves the common-gate device and a quiet sink no
        headroom.
      - blocks
-     - The common-gate device in moderate inversion (1.3 mA, 15.4 mS with its body
-       effect), the common-source gate AC-coupled from the input node and biased on its
-       own, a W 32, L 0.5 sink over 210 ohm with its noise in the budget, and a row on the
-       common-gate device's Vds - Vdsat.
-     - lna bench at the five corners: Vds - Vdsat 0.415 V at worst (ff_hot, row
-       lna_headroom, at least 0.1 V), and 0.40 V at worst over the eight crossings
-       (``make crossings``, ff devices, 1.62 V, 85 C, high R and C); doc/lna_budget.rst
-       gives the sink's share of the noise factor (0.19).
+     - The common-source gate AC-coupled from the input node and biased on its own, and a
+       row on the common-gate device's Vds - Vdsat. Since the margin step the sink is a
+       plain 540 ohm res_high_po and the common-gate replica sits on 21 units of it, so
+       the input node sits at I R and the gm-boosted common-gate device runs 1.1 mA.
+     - lna at the five corners and the ten project crossings: Vds - Vdsat 0.207 V at
+       worst over the corners (ff_hot) and 0.180 V over the crossings (row lna_headroom,
+       at least 0.1 V); the lna bench's noise split gives the sink's share of the noise
+       factor (0.094 at tt).
    * - R36
      - The LNA's current lies outside the specification's power row, which describes the
        mixer.
      - margin
      - The LNA runs from its own source in the power bench, which prints the mixer's
        figure for the specification's row and the receive top's beside it.
-     - power at tt: the mixer 32.22 mW (row power), the LNA 11.46 mA (row lna_current,
-       at most 12 mA) and the receive top 52.9 mW (row rx_power, at most 55 mW).
+     - power at tt: the mixer 32.22 mW (row power), the LNA 11.71 mA (row lna_current,
+       at most 12 mA) and the receive top 53.30 mW (row rx_power, at most 55 mW).
    * - R37
      - A constant-gm reference has a zero-current state, and benches that start from an
        operating point hide it.
      - blocks
      - Start-up devices MS1 to MS3 pull the reference's PMOS gate down while its NMOS gate
        is low, as in the mixer's tail reference.
-     - startup at the five corners: the LNA's current 20 us after the supply ramp over its
-       operating-point value, 1.000 (row lna_startup, 0.95 to 1.05).
+     - startup at the five corners and the ten project crossings: the LNA's current 20 us
+       after the supply ramp over its operating-point value, 1.000 (row lna_startup, 0.95
+       to 1.05).
    * - R38
      - A single balun stage gives about 8 dB from the EMF and leaves the chain's estimate
        at 11.6 dB, no lower than the mixer's own 11.7 dB.
      - blocks
-     - Two stages: about 20 dB from the RFIN pin (14 dB from the EMF) with an LNA noise
-       figure near 3.8 dB at tt.
-     - lna and chain_noise: LNA gain 17.29 dB (ss_hot) to 22.58 dB (ff_cold), noise figure
-       3.49 dB to 4.56 dB, chain estimate 10.99 dB at worst at tt; chain_p1db at the five
-       corners (row chain_p1db, at least -28 dBm).
+     - Two stages: about 21 dB from the RFIN pin (14 dB from the EMF) with an LNA
+       noise figure near 3.6 dB at tt since the margin step.
+     - lna and chain_noise at the corners and crossings: LNA gain 18.29 dB to 22.27 dB,
+       noise figure 3.28 dB to 3.93 dB over the corners, chain estimate 10.87 dB at worst
+       at tt; chain_p1db at least -26.34 dBm (row chain_p1db, at least -28 dBm).
    * - R39
      - The degeneration fault reran conv at every corner and took half of CI's faults
        time.
@@ -430,3 +434,85 @@ otherwise.
      - minor
      - The README states each clean-clone CI run's wall time with its commit.
      - Reading the README.
+
+5. Review of the drawn macro, the first LNA and the LNA's margin step
+---------------------------------------------------------------------
+
+R42 to R45 came from a fresh reading of the plan for the drawn receive top, working by
+hand from the plan and the landed netlists, R46 from a .noise run with every generator
+printed, and R47 and R48 from crossings held out from the project. Here the LNA is a
+schematic with its estimated wire loads (benches/lna_wires.inc) ahead of the drawn
+macro's extraction, and every run named is ``signoff sim`` of the bench on the
+crossings configuration (the five corners and the ten project crossings) unless the row
+says otherwise. The parts that come with the drawn LNA and the receive macro are planned
+and listed in signoff/pending as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R42
+     - The input capacitor's met3 plates, on the input node, bring it to about 0.78 pF,
+       where no input conductance reaches -11 dB at 2.25 GHz. With the plates and routes
+       estimated, the landed LNA read S11 of -8.19 dB at tt (doc/failures.rst, failure 39).
+     - blocks
+     - Wire loads in one include until the LNA is drawn; a stacked input capacitor whose
+       met3 plates sit on the pin; a gm-boosted common-gate stage, so the match needs a
+       narrow device (failure 41); the input node's conductance and capacitance printed.
+     - lna: S11 -10.54 dB at worst (ff_cold), node conductance at least 17.97 mS
+       (ff devices, 1.62 V, 85 C, high R and C), node capacitance 0.681 pF at tt (budget
+       0.65 pF, missed, failure 42). The drawn part: the same figures on the LNA's
+       extraction, planned with the drawing.
+   * - R43
+     - The noise levers spend the chain's compression margin, because the LNA has lost
+       0.53 dB to 0.59 dB of its own at the chain's 1 dB point.
+     - margin
+     - The LNA's own compression at the chain's point printed (lna_drop_db); the output
+       pair degenerated by 43 ohm a side on a tail current source; each lever costed in
+       doc/lna_budget.rst.
+     - chain_p1db: chain P1dB at least -26.34 dBm at every corner and crossing (row
+       -28 dBm, budget -27.3 dBm), the LNA's own drop at most 0.62 dB (budget 0.55 dB,
+       missed at 1.62 V, failure 42).
+   * - R44
+     - The LO at RFIN was to be judged without the receive macro's wiring.
+     - blocks the figure
+     - The LO deck runs one setting; 30 mismatch samples at tt now, on the schematic LNA;
+       the receive macro's extraction at five corners with the drawing.
+     - lo_rfin over 30 samples at tt: -117.9 dBm at worst (row lo_at_rfin, at most
+       -60 dBm). The receive macro's run is planned with the drawing.
+   * - R45
+     - The CI account left out about 1,200 CPU seconds, and the LNA fault would stop
+       reaching a bench once the LNA is drawn.
+     - margin
+     - Longer transient steps where the figures hold, shorter staircases, chain_conv at
+       20 ps without the LO figure that lo_rfin now carries, .ci/run printing its wall
+       time and CPU seconds. The fault's layout patch comes with the drawing.
+     - CI's printed times in the README (doc/failures.rst, failure 38).
+   * - R46
+     - A fifth of the LNA's excess noise was the cancelling residue and the output pair.
+     - margin
+     - The lna bench prints each group's share of the noise factor at each setting's RF;
+       the output pair's share and the cancelling residue were cut with the redesign.
+     - lna at tt, setting A: common source 0.63, common gate and its load 0.23, sink
+       0.09, output pair 0.25 (0.26 on the landed LNA, 0.32 with its wire loads),
+       common-source load 0.05.
+   * - R47
+     - The chain compressed before -28 dBm at -40 C, 1.98 V and high R.
+     - blocks a row
+     - make crossings adds -40 C, 1.98 V, high R and C with typical and fast n-channel
+       devices, and runs chain_p1db there; the LNA's gain spread was cut (failure 40).
+     - chain_p1db: -25.93 dBm (typical) and -25.91 dBm (fast n, slow p) at the new
+       crossings, -26.34 dBm at ff devices there.
+   * - R48
+     - The LNA's gain fell to 16.92 dB at 85 C, 1.62 V and high R and C.
+     - blocks a row
+     - The reference and the replicas of failure 40; gain budget 18.5 dB to 22 dB.
+     - lna: gain 18.29 dB to 22.27 dB over the corners and crossings (budget missed,
+       failure 42); six crossings run outside the project (sf, fs and tt devices at
+       85 C, 1.62 V, high R and C; ss and sf at -40 C, 1.98 V, low R and C; ff at 85 C,
+       1.62 V, low R and C) read 19.22 dB to 22.22 dB.

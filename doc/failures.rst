@@ -475,3 +475,127 @@ model                           230 s        168 s
 
 Scaled to the five corners, the 30 iso samples and the model bench's fault, the estimate
 is about 2,900 CPU seconds less for a whole run.
+
+39. The landed LNA missed its match once its wire loads were added
+------------------------------------------------------------------
+
+With its MIM plates and routes added (benches/lna_wires.inc, Magic's nominal extraction
+rules), the landed LNA read S11 of -8.19 dB at tt (row lna_s11, at most -10 dB), a noise
+figure of 4.22 dB and a chain noise estimate of 11.39 dB to 11.46 dB (lna and chain_noise
+benches at tt, run outside CI on the landed netlist). The lna bench's input node figures
+read 0.96 pF and 16.2 mS at 2.2 GHz: the 25 pF input capacitor's sixteen met3 plates
+(0.26 pF) sat on the node beside the common-source gate, seen through its coupling
+capacitor, and the sink's drain, which ran in triode. The LNA was redesigned (failures 40
+and 41), and its input capacitor is now seven stacked units whose met3 plates sit on the
+pin while the shared met4 plate on the input node is shielded.
+
+40. The LNA's reference did not hold its devices' gm
+----------------------------------------------------
+
+A test device at the common-gate device's size and current density, biased from the
+landed reference with 0.6 V of drain, gave gm times a 400 ohm res_high_po from 5.77 to
+7.83 over the five corners and ten crossings, a 2.65 dB spread, and the LNA's gain spread
+5.4 dB with its wire loads (16.6 dB at ss_hot to 22.0 dB at ff_cold). The reference's
+L 1 devices ran at less than half the RF devices' inversion level, and the sink sat in
+triode, so the common-gate current followed the input node's voltage more than the
+reference. Three references were run on the same test device (ngspice decks outside CI):
+L 1 devices at the RF devices' inversion level (1.81 dB), L 0.5 devices (1.85 dB) and
+cascoded L 0.15 devices (1.77 dB). The first was taken, as it needs no cascode branch,
+and every stage now takes its current from a replica at its own current density: the
+common-gate replica over 21 units of the sink resistor, the common-source replica under
+the cascode's own gate, and the output pair's replica over its degeneration's and its
+tail's replicas. Over the same fifteen points the LNA's gain now spans 18.29 dB to
+22.27 dB (lna bench, crossings configuration).
+
+41. A plain common-gate stage could not hold the match and the noise row together
+---------------------------------------------------------------------------------
+
+With the wire loads, the reference of failure 40, a 340 ohm resistor as the sink and a
+cascode gate of its own, a search over the stages' currents and sizes (the lna deck at
+the fifteen corners and crossings, scored on the rows and the budget, outside CI) ended
+with S11 at -9.34 dB at ff devices, 1.62 V, 85 C and high R and C, and the chain's
+noise estimate at 11.38 dB to 11.46 dB at tt (row at most 11 dB). A common-gate device
+wide enough for the match loaded the input node (0.72 pF at tt), and the common-source
+device had too little current left for its noise. The common-gate gate is now driven in
+antiphase from the common-source cascode's source through 4.7 pF, which raised the input
+node's conductance from 18.5 mS to 32.1 mS at tt on the same sizes. The same search then
+reached a worst S11 of -10.63 dB with the node at 0.67 pF at tt, and a chain estimate of
+10.78 dB to 10.88 dB. The boost closes a loop through the input node: the boost bench
+breaks it at the cascode's source in a copy of the netlist and reads its gain from 1 kHz
+to 40 GHz, which must stay under unity at every corner (row lna_boost_loop, at most
+0 dB, and failure 43).
+
+42. Budget lines of the LNA's margin step missed after three attempts
+---------------------------------------------------------------------
+
+Six budget lines of the margin step are missed by the LNA as built, while every row
+that they guard holds. Each attempt below was run on the lna deck (or on one setting of
+the chain_p1db deck) at the fifteen corners and crossings with the LNA edited, outside
+CI, and its currents are those of the operating point at tt. The following table gives the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Budget line, best figure
+     - Attempt
+     - Figures
+   * - LNA NF 3.5 dB at tt (3.61 dB) and chain estimate 10.7 dB (10.80 dB to 10.87 dB)
+     - common source 6.1 mA, pair 2.0 mA a side
+     - 3.64 dB, 10.82 dB to 10.92 dB
+   * -
+     - common source 6.6 mA, pair 1.8 mA a side (taken)
+     - 3.59 dB, 10.78 dB to 10.88 dB
+   * -
+     - common source 7.0 mA, pair 1.6 mA a side
+     - 3.56 dB, 10.76 dB to 10.86 dB at 11.8 mA, 0.2 mA under the 12 mA row
+   * - Input node 0.65 pF at tt (0.681 pF) and S11 -11 dB everywhere (-10.54 dB)
+     - common-source W 240
+     - 0.651 pF, S11 -10.84 dB, chain estimate up to 10.94 dB
+   * -
+     - coupling capacitor 3.1 pF
+     - 0.642 pF, S11 -10.96 dB, chain estimate up to 10.99 dB
+   * -
+     - boost capacitor 6.3 pF
+     - 0.664 pF, S11 -10.69 dB
+   * - LNA gain 18.5 dB to 22 dB everywhere (18.29 dB to 22.27 dB)
+     - common-source W 240
+     - 18.29 dB to 22.18 dB
+   * -
+     - coupling capacitor 3.1 pF
+     - 18.18 dB to 22.06 dB
+   * -
+     - common source 7.0 mA
+     - 18.32 dB to 22.34 dB
+   * - LNA's compression at the chain's 1 dB point 0.55 dB (0.62 dB)
+     - pair degeneration 60 ohm
+     - 0.52 dB and 0.54 dB in A, LNA gain 1.3 dB lower
+   * -
+     - pair 2.0 mA a side
+     - 0.46 dB and 0.49 dB in A, chain estimate up to 10.92 dB
+   * -
+     - pair loads 150 ohm
+     - 0.51 dB and 0.55 dB in A
+
+The compression attempts are read in setting A at ff_hot and at ff devices, 1.62 V,
+85 C, high R and C, where the taken design reads 0.48 dB and 0.53 dB in A and the worst
+setting reads 0.57 dB and 0.61 dB. The attempts were run with the common-gate gate's
+10 kohm bias resistor, before failure 43; its 1 kohm successor moved the taken design's
+figures by up to 0.1 dB, and the first column gives them from the last ``make
+crossings``. The common-source device's noise (0.63 of F - 1 at tt)
+sets the noise lines at the current that the 12 mA row leaves, and each lever on the
+input node's capacitance, the gain spread or the output pair's compression spends the
+chain's noise margin, which the 11 dB row holds by 0.13 dB. The datasheet states each
+line with its best figure.
+
+43. The boost loop's gain passed unity at one crossing
+------------------------------------------------------
+
+The first ``make crossings`` on the redesigned LNA read a boost loop gain of +0.14 dB at
+ss devices, low R and C, 1.62 V and 85 C (row lna_boost_loop, at most 0 dB), with
+-2.9 dB at tt. The peak sat near 20 MHz, below the RF, where the input capacitor leaves
+the input node to the sink and the common-gate device alone, and the common-gate gate's
+10 kohm bias resistor put the boost's high-pass corner at 3.4 MHz. The resistor is now
+1 kohm, which moves the corner to 34 MHz: the loop reads -1.59 dB at that crossing and
+-4.6 dB at tt (boost bench, crossings configuration), and the LNA's noise figure at tt
+rose 0.01 dB (lna deck, outside CI).

@@ -336,8 +336,8 @@ class Corner:
 # ----------------------------------------------------------------------------
 DECKS = ("gm", "switching", "tank_lo", "tank_lift", "ifbuf", "noise", "lna", "conv", "chain_conv")
 # The decks are independent of each other, so they run four at a time, each
-# ngspice on one thread, the longest transients first (switching and
-# chain_conv about 55 s each at tt, conv 25 s, tank_lo 15 s).
+# ngspice on one thread, the longest transients first (switching about 55 s
+# at tt, then the two conversions and tank_lo).
 WORKERS = 4
 LONGEST_FIRST = ("switching", "chain_conv", "conv", "tank_lo", "gm", "tank_lift", "ifbuf", "noise", "lna")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"

@@ -9,12 +9,14 @@ Xcin  RFIN x                                       elkhorn_lnacap
 * ----------------------------------------------------------------------------
 * common-gate stage: match and noninverting output
 * ----------------------------------------------------------------------------
-* 1.18 mA, 21 times its replica. Its gate is driven in antiphase from the
+* 1.1 mA, 21 times its replica. Its gate is driven in antiphase from the
 * common-source cascode's source through XCB, which raises its effective
-* transconductance about 1.9 times, so the match needs a narrow device and
+* transconductance about 1.7 times, so the match needs a narrow device and
 * the input node stays light.
 XM1   d1    g1    x     VSS  sky130_fd_pr__nfet_01v8   W=44  L=0.15 nf=11 ad=13.94 as=7.26  pd=58.97  ps=47.63
-XRBG  vbcg  g1    VSS        sky130_fd_pr__res_high_po W=0.69 L=20.1
+* 1 kohm: the boost's high-pass corner at 34 MHz keeps the loop's gain under
+* unity where the input node is unterminated, below the RF
+XRBG  vbcg  g1    VSS        sky130_fd_pr__res_high_po W=0.69 L=1.01
 XCB1  g1    d2c   sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XCB2  g1    d2c   sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XCB3  g1    d2c   sky130_fd_pr__cap_mim_m3_1  W=28 L=28
@@ -34,10 +36,11 @@ XCC1  x     g2    sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XCC2  x     g2    sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XCC3  x     g2    sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XRB2  vbcs  g2    VSS        sky130_fd_pr__res_high_po W=0.69 L=20.1
-* 5.9 mA, 106 times its replica: its noise is the largest part of the LNA's
+* 6.6 mA at tt from a replica of 1/106 its width: its noise is the largest
+* part of the LNA's
 XM2   d2c   g2    VSS   VSS  sky130_fd_pr__nfet_01v8   W=256 L=0.15 nf=64 ad=42.24 as=48.92 pd=277.12 ps=288.46
-* Cascode: keeps the Miller capacitance off the input node. Its gate is set
-* so that XM2 keeps 0.45 V of drain at every corner and supply.
+* Cascode: keeps the Miller capacitance off the input node. Its gate sits a
+* replica's I R above its own Vgs, so XM2 keeps about 0.45 V of drain.
 XM2C  d2    vcas  d2c   VSS  sky130_fd_pr__nfet_01v8   W=368 L=0.15 nf=92 ad=60.72 as=67.4  pd=398.36 ps=409.7
 * 117 ohm: the common-source gain near the common-gate's, which the output
 * pair's tail then balances
@@ -46,12 +49,12 @@ XR2   VDD   d2    VSS        sky130_fd_pr__res_high_po W=5.73 L=0.78
 * ----------------------------------------------------------------------------
 * output pair: equal time constants into the mixer
 * ----------------------------------------------------------------------------
-* 3.1 pF coupling against about 0.15 pF of gate
+* 1.25 pF coupling against about 0.15 pF of gate
 XC3P  d2    g3p   sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XC3N  d1    g3n   sky130_fd_pr__cap_mim_m3_1  W=25 L=25
 XRB3P vb2   g3p   VSS        sky130_fd_pr__res_high_po W=0.69 L=20.1
 XRB3N vb2   g3n   VSS        sky130_fd_pr__res_high_po W=0.69 L=20.1
-* 1.7 mA a side
+* 1.8 mA a side at tt
 XM3P  OUTP  g3p   t3p   VSS  sky130_fd_pr__nfet_01v8   W=96  L=0.15 nf=24 ad=15.84 as=22.52 pd=103.92 ps=115.26
 XM3N  OUTN  g3n   t3n   VSS  sky130_fd_pr__nfet_01v8   W=96  L=0.15 nf=24 ad=15.84 as=22.52 pd=103.92 ps=115.26
 * 43 ohm a side, three legs: linearises the pair, which no longer
@@ -73,6 +76,8 @@ XR3N  VDD   OUTN  VSS        sky130_fd_pr__res_high_po W=5.73 L=1.66
 * ----------------------------------------------------------------------------
 * bias decoupling
 * ----------------------------------------------------------------------------
+* 1.6 pF each: the common-gate replica's node behind XRBG, and the cascode's
+* gate, which still follows the cascode's source by about a third at 2.2 GHz
 XCBV  vbcg  VSS   sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 XCK   vcas  VSS   sky130_fd_pr__cap_mim_m3_1  W=28 L=28
 .ends elkhorn_lna

@@ -37,10 +37,12 @@ FIGURES = {
               "centre_c_mhz", "bw_c_mhz", "p1db_dbm", "p1db_c_dbm", "iip3_dbm", "iip3_c_dbm", "nf_a_db", "nf_b_db",
               "nf_c_db", "l_a_nh", "c_a_pf", "c_b_pf", "c_c_pf", "eta_a", "eta_b", "eta_c", "chain_cg_a_db",
               "chain_cg_b_db", "chain_cg_c_db", "chain_cg_error_db", "chain_nf_a_db", "chain_nf_b_db", "chain_nf_c_db"],
-    "lna": ["s11_db", "gain_db", "nf_db", "balance_db", "balance_deg", "headroom_v", "current_ma"],
+    "lna": ["s11_db", "gain_db", "nf_db", "node_g_ms", "node_c_pf", "balance_db", "balance_deg", "headroom_v",
+            "current_ma"],
+    "boost": ["boost_loop_db", "boost_rf_db"],
     "chain_conv": ["cg_a_db", "cg_b_db", "cg_c_db", "lna_gain_a_db", "lna_gain_b_db", "lna_gain_c_db"],
     "chain_noise": ["nf_lna_a_db", "nf_a_db", "nf_b_db", "nf_c_db"],
-    "chain_p1db": ["chain_p1db_a_dbm", "chain_p1db_b_dbm", "chain_p1db_c_dbm", "chain_p1db_dbm", "lna_drop_a_db"],
+    "chain_p1db": ["chain_p1db_a_dbm", "chain_p1db_b_dbm", "chain_p1db_c_dbm", "chain_p1db_dbm", "lna_drop_db"],
 }
 # A compression point at the top of its bench's staircase is a bound: the gain
 # had not fallen 1 dB there (the bench prints a note). The tops are the p1db
