@@ -237,9 +237,12 @@ clean clone's run with an empty HOME on 8 cores, with its commit, wall time and 
 | 78c0e51 | 2,391 s, over 30 minutes | not printed | the receive top: spec rows 1,129 s, seven planted faults 1,197 s, of which the model bench's fault ran its nine decks one after another at each corner |
 | a52d193 | 1,714 s | not printed | the receive top, the model bench's decks four at a time: spec rows 1,204 s, seven planted faults 441 s |
 | 1b6e327 | 1,674 s | not printed | the same circuit, pending rows for the LNA's layout: spec rows 1,127 s, seven planted faults 477 s |
+| 51971eb | 1,224 s | 7,343 s | the LNA's margin step with its wire loads, the 30-sample LO row and the boost bench, longer transient steps: spec rows 780 s, seven planted faults 379 s |
 
 signoff/elkhorn_core.toml and signoff/elkhorn_macro.toml run beside signoff/elkhorn.toml,
-and all three ended in SIGNOFF PASS in each run that passed. signoff/pending holds the
+and all three ended in SIGNOFF PASS in each run that passed. A machine with two cores
+would spend the same CPU time over two, about an hour of the 120 minutes that CI is
+given (an estimate from the printed CPU time, not a run). signoff/pending holds the
 project's listed crossing miss (tank_balanced_a at ss devices with low R and C), the
 stretch three-setting bandwidth match, the LNA's layout and the receive top's hard macro
 (not built), and three PDK findings, which signoff does not judge.
