@@ -515,4 +515,4 @@ and listed in signoff/pending as not built.
      - lna: gain 18.29 dB to 22.27 dB over the corners and crossings (budget missed,
        failure 42); six crossings run outside the project (sf, fs and tt devices at
        85 C, 1.62 V, high R and C; ss and sf at -40 C, 1.98 V, low R and C; ff at 85 C,
-       1.62 V, low R and C) read 19.22 dB to 22.22 dB.
+       1.62 V, low R and C) read 19.14 dB to 22.13 dB.
